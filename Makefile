@@ -1,0 +1,31 @@
+# sarcom video channel
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl codes test signoff check clean
+
+all: rtl codes
+	signoff sim signoff/video.toml line --corner tt
+
+rtl: build/rtl/sequencer_cosim.vvp
+
+build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+codes: benches/channel_bench.py
+	$(PYTHON) benches/channel_bench.py
+
+test: rtl codes
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl codes
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+"""Video-to-COM error at codes 64, 512 and 960 after reset, plus the hold droop at 85 C."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import channel_bench as bench  # noqa: E402
+
+ROOT = Path.cwd()
+RUN = Path(os.environ.get("SIGNOFF_DIR", "build/dc"))
+HOLD_TEMP = 85
+CU = 140e-15                       # unit capacitor of the MDAC
+C_FB = 16 * CU
+C_DAC = 16 * CU
+C_AZ = 1e-12                       # offset-storage capacitor on R
+HOLD_NODE_R = "xchan.xamp.r"
+# the first column is read 1.3 us after LINE and the charge is held to the end of the 52 us line
+HOLD_TIME = (bench.LINE_CLOCKS - bench.RESET_CLOCKS - bench.COLUMN_CLOCKS) * bench.CLOCK_PERIOD
+
+
+def fixture():
+    text = (ROOT / "benches/channel_fixture.sp").read_text()
+    return text.replace("$ROOT", str(ROOT))
+
+
+def run(deck_name, text):
+    path = RUN / deck_name
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=RUN, capture_output=True, text=True, timeout=1800)
+    (RUN / f"{path.stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: TRAN", result.stdout + result.stderr):
+        raise SystemExit(f"ngspice failed on {deck_name}, see {path.stem}.log")
+    return result.stdout
+
+
+def first_columns():
+    lines = bench.SCHEDULES["dc"]()
+    deck = f"""* first column after reset at codes 64, 512 and 960
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT / 'circuits/channel.sp'}
+.param supply_start={{vdd}} ramp=1n reset_release=31n
+vcom_source vcom_s 0 1.5
+.model vector_source d_source(input_file="{ROOT / 'benches/codes/dc.txt'}")
+{fixture()}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vc) v(vcom) v(vrt) v(vrb)
+tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u
+set wr_singlescale
+set wr_vecnames
+wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb)
+.endc
+.end
+"""
+    run("dc_columns.sp", deck)
+    return bench.column_errors(bench.read_table(RUN / "dc.dat"), lines)
+
+
+def leakage():
+    """Currents into X and R with both held at COM and every switch open, at 85 C."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {HOLD_TEMP}", header)
+    selects = {f"row{index}": 0 for index in range(8)} | {f"grp{index}": 0 for index in range(8)}
+    selects |= {f"fine{index}": 0 for index in range(4)} | {"sx": 0, "sy": 0, "s1": 0, "rf": 0, "row0": 1, "grp4": 1}
+    drives = "\n".join(f"v{name} {name} 0 {{{level}*vddc}}" for name, level in selects.items())
+    pins = " ".join(f"row{index}" for index in range(8)) + " " + " ".join(f"grp{index}" for index in range(8))
+    pins += " fine0 fine1 fine2 fine3 sx sy s1 rf"
+    deck = f"""* hold-node leakage at {HOLD_TEMP} C
+{header}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT / 'circuits/channel.sp'}
+vdd vdd 0 {{vdd}}
+vddo vddo 0 {{vdd}}
+vddc vddc 0 {{vddc}}
+vrt vrt 0 2.75
+vrb vrb 0 0.25
+vcom vcom 0 1.5
+{drives}
+xchan vdd 0 vddo 0 vddc vrt vrb vcom out {pins} channel
+vout out 0 1.5
+vhold_x xchan.x 0 1.5
+vhold_r {HOLD_NODE_R} 0 1.5
+.control
+set num_threads=1
+op
+print i(vhold_x) i(vhold_r)
+.endc
+.end
+"""
+    text = run("dc_leakage.sp", deck)
+    currents = {name: float(value) for name, value in re.findall(r"(?m)^i\((vhold_[xr])\)\s*=\s*(\S+)", text)}
+    if set(currents) != {"vhold_x", "vhold_r"}:
+        raise SystemExit("the leakage run printed no currents")
+    return currents["vhold_x"], currents["vhold_r"]
+
+
+def main():
+    RUN.mkdir(parents=True, exist_ok=True)
+    errors = first_columns()
+    leak_x, leak_r = leakage()
+    droop = bench.hold_droop(leak_x, leak_r, C_FB, C_AZ, C_DAC, HOLD_TIME)
+    for code, error in zip((64, 512, 960), errors):
+        print(f"code {code}: {error * 1e3:+.3f} mV at the first column")
+    print(f"leakage into X {leak_x:.3e} A, into R {leak_r:.3e} A at {HOLD_TEMP} C")
+    # the droop grows over the line, so the worse of its two ends counts
+    worst = max(max(abs(error), abs(error + droop)) for error in errors)
+    print(f"droop_mv = {droop * 1e3:.6g}")
+    print(f"first_column_mv = {max(abs(error) for error in errors) * 1e3:.6g}")
+    print(f"error_mv = {worst * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,17 @@
+* short line across segment edges
+.param supply_start={vdd} ramp=1n reset_release=31n
+vcom_source vcom_s 0 1.5
+.model vector_source d_source(input_file="$ROOT/benches/codes/function.txt")
+.include ../circuits/channel.sp
+.include channel_fixture.sp
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vc) v(vcom) v(vrt) v(vrb)
+tran 0.5n 4.702u
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(vc) v(vcom) v(vrt) v(vrb)
+.endc
+.end

@@ -1,0 +1,17 @@
+* one 52 us line of alternating codes 100 and 920
+.param supply_start={vdd} ramp=1n reset_release=31n
+vcom_source vcom_s 0 1.5
+.model vector_source d_source(input_file="$ROOT/benches/codes/line.txt")
+.include ../circuits/channel.sp
+.include channel_fixture.sp
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vc) v(vcom) v(vrt) v(vrb) i(vdd_source) i(vddo_source) i(vddc_source) i(vrt_source)
+tran 0.5n 52.102u
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat v(vc) v(vcom) v(vrt) v(vrb) i(vdd_source) i(vddo_source) i(vddc_source) i(vrt_source)
+.endc
+.end

@@ -1,0 +1,146 @@
+"""Figures of the channel testbenches, from the tables that their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+import channel_bench as bench  # noqa: E402
+
+BAND = 20e-3
+ERROR_LIMIT = 5e-3
+
+
+def table(name):
+    return bench.read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat")
+
+
+def worst(errors):
+    return max(abs(error) for error in errors)
+
+
+def step_times(data, line, columns):
+    """Settling time of each column's step to BAND of its ideal value, in ns (None: never)."""
+    times, load = data[bench.table_scale(data)], data["v(vc)"]
+    results = []
+    for column in columns:
+        start, stop = line.load_time(column), line.end_time(column)
+        target = bench.ideal_output(line.codes[column], bench.value_at(data, "v(vrt)", stop),
+                                    bench.value_at(data, "v(vrb)", stop), bench.value_at(data, "v(vcom)", stop))
+        rising = line.codes[column] < line.codes[column - 1]
+        settled = bench.settling_time(times, load, target, BAND, start, stop)
+        results.append((rising, None if settled is None else settled * 1e9))
+    return results
+
+
+def settle():
+    line = bench.SCHEDULES["settle"]()[0]
+    results = step_times(table("settle"), line, range(1, len(line.codes)))
+    figures = {}
+    for rising, name in ((True, "rise_ns"), (False, "fall_ns")):
+        values = [value for edge, value in results if edge == rising]
+        if not values:
+            raise SystemExit(f"no {name[:4]} step in the schedule")
+        if None in values:
+            print(f"a {name[:4]} step did not settle within its column; the column length stands in")
+        figures[name] = max(column_length() if value is None else value for value in values)
+    figures["time_ns"] = max(figures.values())
+    return figures
+
+
+def column_length():
+    return bench.COLUMN_CLOCKS * bench.CLOCK_PERIOD * 1e9
+
+
+def function():
+    data = table("function")
+    errors = bench.column_errors(data, bench.SCHEDULES["function"]())
+    for code, error in zip(bench.SCHEDULES["function"]()[0].codes, errors):
+        print(f"code {code:4d}: {error * 1e3:+.3f} mV")
+    return {"worst_error_mv": worst(errors) * 1e3}
+
+
+def supply_current(data, start, stop):
+    names = ["i(vdd_source)", "i(vddo_source)", "i(vddc_source)", "i(vrt_source)"]
+    return -sum(bench.average(data, name, start, stop) for name in names)
+
+
+def line():
+    data = table("line")
+    schedule = bench.SCHEDULES["line"]()
+    errors = bench.column_errors(data, schedule)
+    start = bench.clock_edge(schedule[0].start_edge)
+    stop = start + bench.LINE_CLOCKS * bench.CLOCK_PERIOD
+    figures = {"worst_error_mv": worst(errors) * 1e3, "supply_ma": supply_current(data, start, stop) * 1e3,
+               "first_error_mv": abs(errors[0]) * 1e3, "last_error_mv": abs(errors[-1]) * 1e3}
+    return figures
+
+
+def slew():
+    data = table("slew")
+    line = bench.SCHEDULES["slew"]()[0]
+    times = data[bench.table_scale(data)]
+
+    def quiet(column):
+        stop = line.end_time(column)
+        return -bench.average(data, "i(vddo_source)", stop - 20e-9, stop)
+
+    window = (times >= line.load_time(1)) & (times <= line.end_time(3))
+    sourced = float(np.max(-data["i(vddo_source)"][window]))
+    sunk = float(np.max(data["i(vsso_source)"][window]))
+    quiescent = max(quiet(0), quiet(len(line.codes) - 1))
+    if quiescent <= 0:
+        raise SystemExit("no quiescent current found at VDDO")
+    peak = min(sourced, sunk)
+    return {"peak_ma": peak * 1e3, "peak_ratio": peak / quiescent, "sourced_ma": sourced * 1e3,
+            "sunk_ma": sunk * 1e3, "quiescent_ua": quiescent * 1e6}
+
+
+def startup():
+    worst_error = 0.0
+    for run in ("startup_fast", "startup_slow"):
+        errors = bench.column_errors(table(run), bench.SCHEDULES["startup"]())
+        print(f"{run}: {errors[0] * 1e3:+.3f} mV")
+        worst_error = max(worst_error, abs(errors[0]))
+    return {"error_mv": worst_error * 1e3}
+
+
+def output_range():
+    data = table("range")
+    lines = bench.range_lines()
+    errors = bench.column_errors(data, lines)
+    count = len(bench.RANGE_MARGINS)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise SystemExit("SIGNOFF_VDD is not set")
+    ideal = [bench.ideal_output(line.codes[0], bench.value_at(data, "v(vrt)", line.end_time(0)),
+                                bench.value_at(data, "v(vrb)", line.end_time(0)),
+                                bench.value_at(data, "v(vcom)", line.end_time(0))) for line in lines]
+    for target, error in zip(ideal, errors):
+        print(f"output {target:.3f} V: {error * 1e3:+.3f} mV")
+    return {"low_v": reach(ideal[:count], errors[:count]), "high_v": reach(ideal[count:], errors[count:])}
+
+
+def reach(targets, errors):
+    """Furthest target, in the order tried, up to which every error met the limit."""
+    best = None
+    for target, error in zip(targets, errors):
+        if abs(error) > ERROR_LIMIT:
+            break
+        best = target
+    if best is None:
+        print("the first point tried already misses the limit; it stands in as the figure")
+        return targets[0]
+    return best
+
+
+BENCHES = {"settle": settle, "function": function, "line": line, "slew": slew, "startup": startup,
+           "range": output_range}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {'|'.join(BENCHES)}")
+    for name, value in BENCHES[sys.argv[1]]().items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,17 @@
+* settling of 2 V steps between codes 100 and 920
+.param supply_start={vdd} ramp=1n reset_release=31n
+vcom_source vcom_s 0 1.5
+.model vector_source d_source(input_file="$ROOT/benches/codes/settle.txt")
+.include ../circuits/channel.sp
+.include channel_fixture.sp
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vc) v(vcom) v(vrt) v(vrb)
+tran 0.5n 2.302u
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(vc) v(vcom) v(vrt) v(vrb)
+.endc
+.end
