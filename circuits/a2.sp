@@ -1,0 +1,56 @@
+* output stage A2 with level-shift caps, refresh, Y clamp and replica bias
+
+.subckt a2 y out r vcom rf rfb vbn vdd vss vddo vsso
+
+* output devices
+xnout out gn vsso vsso sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ 50 uA in moderate inversion, 2.5 mA peak sink within the clamped swing at tt
+xpout out gp vddo vddo sg13_hv_pmos w=560u l=0.5u ng=56 as=109.4p ad=106.4p ps=601.88u pd=581.28u  $ 50 uA at 0.9 uA per 10 um, 2.1 mA peak source within the clamped swing at tt
+
+* level-shift caps, top plate on the held gate node
+xcn gn y cap_cmim w=32.5u l=32.5u  $ 1.6 pF, about 5 times the NMOS gate
+xcp gp y cap_cmim w=52u l=52u  $ 4 pF, about 4.5 times the PMOS gate
+
+* refresh switches
+xrn gn rf vbn vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NMOS on the NMOS gate node so its junctions stay reverse-biased
+xrp gp rfb vbp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ PMOS on the PMOS gate node for the same reason
+
+* replica stack at 1:10 with its midpoint servoed to vcom
+xnrep mid vbn vss vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ one tenth of the output NMOS
+xprep mid vbp vdd vdd sg13_hv_pmos w=56u l=0.5u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  $ one tenth of the output PMOS
+xnref vbn vbn vss vss sg13_hv_nmos w=26u l=0.6u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u  $ sets VBN at 5 uA so that the output runs at 50 uA with its drain at vcom
+xpref vbp vbp vdd vdd sg13_hv_pmos w=56u l=0.5u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  $ diode for VBP, fed by the servo
+xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode
+xcs servo vss cap_cmim w=25u l=25u  $ 0.94 pF, dominant pole of the servo loop
+
+* servo amplifier
+* PMOS inputs with an NMOS mirror, so the mirror diode and the servo output sit at
+* nearly the same voltage and the systematic offset stays small
+xtail stail pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA tail
+xsa sa vcom stail stail sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ input on vcom
+xsb servo mid stail stail sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ input on the replica midpoint
+xla sa sa vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
+xlb servo sa vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
+
+* Y clamp
+* Each clamp device matches the output device of its own type at the quiescent density,
+* so its turn-on follows the quiescent gate drive over process.
+xch vss gh y y sg13_hv_pmos w=140u l=0.5u ng=10 as=30.8p ad=26.6p ps=172.4u pd=143.8u  $ own well, 12 uA at the quiescent density of the output PMOS
+xcl vdd gl y vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ takes 40 uA to 100 uA of A1 current within 0.1 V
+
+* high clamp gate about 0.1 V below R
+* The two devices share a source, so the body effect cancels and only the density ratio sets the shift.
+xga vdd r ghs vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 3 uA, 3 uA per um
+xgb gh gh ghs vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 1 uA, 0.05 uA per um
+xgs gh pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA into the diode
+xgk ghs vbn vss vss sg13_hv_nmos w=21u l=0.6u ng=1 as=7.14p ad=7.14p ps=42.68u pd=42.68u  $ 4 uA sink
+xgc gh vss cap_cmim w=15u l=15u  $ 0.34 pF holds GH against the clamp's gate coupling
+
+* low clamp gate one PMOS drop above R
+xfl vss r gl gl sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ 0.25 uA at low density, about 0.5 V above R
+xfs gl pbias vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.25 uA into the follower
+xlc gl vss cap_cmim w=15u l=15u  $ 0.34 pF holds GL against the clamp's gate coupling
+
+* PMOS bias for the servo and clamp branches
+xpb pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ PMOS bias diode
+xnb pbias vbn vss vss sg13_hv_nmos w=5.2u l=0.6u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u  $ 1 uA from VBN
+.ends a2
