@@ -46,7 +46,7 @@ def first_columns():
 vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="{ROOT / 'benches/codes/dc.txt'}")
 {fixture()}
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb)

@@ -4,7 +4,7 @@ vcom_source vcom_s 0 pwl(0 0 {ramp} 1.5)
 .model vector_source d_source(input_file="$ROOT/benches/codes/startup.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set num_threads=1
