@@ -46,11 +46,11 @@ def first_columns():
 vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="{ROOT / 'benches/codes/dc.txt'}")
 {fixture()}
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb)
-tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u
+tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb)

@@ -83,27 +83,45 @@ rload out vc 500
 cload vc 0 50p
 
 * DC paths for the operating point, open above a few hertz
-* X and R float in the sample phase. 1 Tohm from OUT to X and from X to vset closes the loop at DC
+* X and R float in the sample phase. 1 Gohm from OUT to X and from X to vset closes the loop at DC
 * with X at COM, so OUT sits at 2 VCOM - vset, the level of the code.
 .param vset={3.0 - (1.5 + (512 - code) * 2.5 / 1024)}
-rdc_feedback out xf 1t
+rdc_feedback out xf 1g
 vset set 0 {vset}
-rdc_set set xf 1t
-rdc_hold xamp.r vcom 1t
+rdc_set set xf 1g
+rdc_hold xamp.r vcom 1g
+* The gate nodes of A2 keep their refresh charge in the sample phase. 1 Gohm to Y plus the
+* stored shift (VBN or VBP less the reset level of Y, which is R) holds that charge at DC.
+egate_n gate_n_hold 0 vol='v(xamp.y) + v(ib4) - v(xamp.r)'
+rdc_gate_n xamp.xa2.gn gate_n_hold 1g
+egate_p gate_p_hold 0 vol='v(xamp.y) + v(xamp.xa2.vbp) - v(xamp.r)'
+rdc_gate_p xamp.xa2.gp gate_p_hold 1g
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level 64 512 960
-  alterparam code = $level
-  reset
-  ac dec 40 1k 1g
-  let loop_gain = -v(xf) / v(xa)
-  let re = real(loop_gain)
-  let im = imag(loop_gain)
-  wrdata loop_sample_$level.dat re im
-end
+alterparam code = 64
+reset
+ac dec 40 1k 1g
+let loop_gain = -v(xf) / v(xa)
+let re = real(loop_gain)
+let im = imag(loop_gain)
+wrdata loop_sample_64.dat re im
+alterparam code = 512
+reset
+ac dec 40 1k 1g
+let loop_gain = -v(xf) / v(xa)
+let re = real(loop_gain)
+let im = imag(loop_gain)
+wrdata loop_sample_512.dat re im
+alterparam code = 960
+reset
+ac dec 40 1k 1g
+let loop_gain = -v(xf) / v(xa)
+let re = real(loop_gain)
+let im = imag(loop_gain)
+wrdata loop_sample_960.dat re im
 * reset phase: AC on COM reaches X through S_X, and R/X = T/(1 + T) for A1 with S_Y closed
 alterparam code = 512
 alterparam sample = 0

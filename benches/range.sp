@@ -4,12 +4,12 @@
 .model vector_source d_source(input_file="$ROOT/benches/codes/range.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb)
-tran 0.5n 13.552u
+tran 0.5n 13.552u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata range.dat v(vc) v(vcom) v(vrt) v(vrb)

@@ -4,12 +4,12 @@ vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="$ROOT/benches/codes/slew.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
-tran 0.5n 2.602u
+tran 0.5n 2.602u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata slew.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
