@@ -1,11 +1,14 @@
 * channel testbench fixture
 
-* supplies through 1 ohm
-vdd_source vdd_s 0 pwl(0 {supply_start} {ramp} {vdd})
+* supplies through 1 ohm, scaled by the deck's profile node (1 V for full supplies)
+evdd vdd_e 0 profile 0 {vdd}
+vdd_source vdd_s vdd_e 0
 rdd vdd_s vdd 1
-vddo_source vddo_s 0 pwl(0 {supply_start} {ramp} {vdd})
+evddo vddo_e 0 profile 0 {vdd}
+vddo_source vddo_s vddo_e 0
 rddo vddo_s vddo 1
-vddc_source vddc_s 0 pwl(0 {supply_start*vddc/vdd} {ramp} {vddc})
+evddc vddc_e 0 profile 0 {vddc}
+vddc_source vddc_s vddc_e 0
 rddc vddc_s vddc 1
 vss_source vss_s 0 0
 rss vss_s vss 1
@@ -13,16 +16,17 @@ vsso_source vsso_s 0 0
 rsso vsso_s vsso 1
 
 * string ends through 50 ohm
-vrt_source vrt_s 0 pwl(0 {supply_start*2.75/vdd} {ramp} 2.75)
+evrt vrt_e 0 profile 0 2.75
+vrt_source vrt_s vrt_e 0
 rrt vrt_s vrt 50
-vrb_source vrb_s 0 pwl(0 {supply_start*0.25/vdd} {ramp} 0.25)
+evrb vrb_e 0 profile 0 0.25
+vrb_source vrb_s vrb_e 0
 rrb vrb_s vrb 50
 rcom vcom_s vcom 50
 
-* clock, reset and vectors through 100 ohm with 1 ns edges
+* clock, reset and vectors through 100 ohm with 1 ns edges; RST_N comes from the deck
 vclk_source clk_s 0 pulse(0 {vddc} 50n 1n 1n 24n 50n)
 rclk clk_s clk 100
-vrst_source rst_s 0 pwl(0 0 {reset_release} 0 {reset_release+1n} {vddc})
 rrst rst_s rst_n 100
 avectors [line_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] vector_source
 avector_drive [line_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]

@@ -17,6 +17,7 @@ C_FB = 16 * CU
 C_DAC = 16 * CU
 C_AZ = 1e-12                       # offset-storage capacitor on R
 HOLD_NODE_R = "xchan.xamp.r"
+HOLD_NODE_Y = "xchan.xamp.y"
 # the first column is read 1.3 us after LINE and the charge is held to the end of the 52 us line
 HOLD_TIME = (bench.LINE_CLOCKS - bench.RESET_CLOCKS - bench.COLUMN_CLOCKS) * bench.CLOCK_PERIOD
 
@@ -42,31 +43,45 @@ def first_columns():
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT / 'circuits/channel.sp'}
-.param supply_start={{vdd}} ramp=1n reset_release=31n
+vprofile profile 0 1
+vrst_source rst_s 0 pwl(0 0 30n 0 31n {{vddc}})
 vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="{ROOT / 'benches/codes/dc.txt'}")
 {fixture()}
 .option method=gear klu
 .control
 set num_threads=1
-save v(vc) v(vcom) v(vrt) v(vrb)
+save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
 tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb)
+wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
 .endc
 .end
 """
     run("dc_columns.sp", deck)
-    return bench.column_errors(bench.read_table(RUN / "dc.dat"), lines)
+    data = bench.read_table(RUN / "dc.dat")
+    return bench.column_errors(data, lines), [s1_current(data, line) for line in lines]
+
+
+def s1_current(data, line):
+    """A2's current imbalance, which flows through S1, just before S1 opens at the end of the reset."""
+    time = bench.clock_edge(line.start_edge + bench.RESET_CLOCKS - 1) + 20e-9
+    return -(bench.value_at(data, "i(vddo_source)", time) + bench.value_at(data, "i(vsso_source)", time))
 
 
 def leakage():
-    """Currents into X and R with both held at COM and every switch open, at 85 C."""
+    """Currents into X and R with both held at COM and S_X, S_Y and S1 open, at 85 C.
+
+    At a column end A2 carries no load current, so Y sits at its reset level, which is R. Y is held
+    there too, so S_Y leaks as it does over the line. The refresh stays closed: it ties the gate
+    nodes of A2 to their levels, which gives the operating point a DC path and touches neither X
+    nor R.
+    """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {HOLD_TEMP}", header)
     selects = {f"row{index}": 0 for index in range(8)} | {f"grp{index}": 0 for index in range(8)}
-    selects |= {f"fine{index}": 0 for index in range(4)} | {"sx": 0, "sy": 0, "s1": 0, "rf": 0, "row0": 1, "grp4": 1}
+    selects |= {f"fine{index}": 0 for index in range(4)} | {"sx": 0, "sy": 0, "s1": 0, "rf": 1, "row0": 1, "grp4": 1}
     drives = "\n".join(f"v{name} {name} 0 {{{level}*vddc}}" for name, level in selects.items())
     pins = " ".join(f"row{index}" for index in range(8)) + " " + " ".join(f"grp{index}" for index in range(8))
     pins += " fine0 fine1 fine2 fine3 sx sy s1 rf"
@@ -85,6 +100,7 @@ xchan vdd 0 vddo 0 vddc vrt vrb vcom out {pins} channel
 vout out 0 1.5
 vhold_x xchan.x 0 1.5
 vhold_r {HOLD_NODE_R} 0 1.5
+vhold_y {HOLD_NODE_Y} 0 1.5
 .control
 set num_threads=1
 op
@@ -101,7 +117,7 @@ print i(vhold_x) i(vhold_r)
 
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
-    errors = first_columns()
+    errors, s1_currents = first_columns()
     leak_x, leak_r = leakage()
     droop = bench.hold_droop(leak_x, leak_r, C_FB, C_AZ, C_DAC, HOLD_TIME)
     for code, error in zip((64, 512, 960), errors):
@@ -110,6 +126,7 @@ def main():
     # the droop grows over the line, so the worse of its two ends counts
     worst = max(max(abs(error), abs(error + droop)) for error in errors)
     print(f"droop_mv = {droop * 1e3:.6g}")
+    print(f"s1_current_ua = {max(s1_currents, key=abs) * 1e6:.6g}")
     print(f"first_column_mv = {max(abs(error) for error in errors) * 1e3:.6g}")
     print(f"error_mv = {worst * 1e3:.6g}")
 

@@ -75,6 +75,15 @@ def line():
     stop = start + bench.LINE_CLOCKS * bench.CLOCK_PERIOD
     figures = {"worst_error_mv": worst(errors) * 1e3, "supply_ma": supply_current(data, start, stop) * 1e3,
                "first_error_mv": abs(errors[0]) * 1e3, "last_error_mv": abs(errors[-1]) * 1e3}
+
+    # A2's quiescent current and level-shift nodes at the end of the second and last columns,
+    # which hold the same code, show whether the stored shift drifted over the line
+    line = schedule[0]
+    for name, column in (("second", 1), ("last", len(line.codes) - 1)):
+        end = line.end_time(column)
+        figures[f"a2_quiescent_{name}_ua"] = -bench.average(data, "i(vddo_source)", end - 20e-9, end) * 1e6
+        figures[f"gate_n_{name}_v"] = bench.value_at(data, "v(xchan.xamp.xa2.gn)", end)
+        figures[f"gate_p_{name}_v"] = bench.value_at(data, "v(xchan.xamp.xa2.gp)", end)
     return figures
 
 
@@ -99,12 +108,9 @@ def slew():
 
 
 def startup():
-    worst_error = 0.0
-    for run in ("startup_fast", "startup_slow"):
-        errors = bench.column_errors(table(run), bench.SCHEDULES["startup"]())
-        print(f"{run}: {errors[0] * 1e3:+.3f} mV")
-        worst_error = max(worst_error, abs(errors[0]))
-    return {"error_mv": worst_error * 1e3}
+    errors = bench.column_errors(table("startup"), bench.SCHEDULES["startup"]())
+    return {"fast_ramp_error_mv": abs(errors[0]) * 1e3, "slow_ramp_error_mv": abs(errors[1]) * 1e3,
+            "error_mv": worst(errors) * 1e3}
 
 
 def output_range():

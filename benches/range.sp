@@ -1,5 +1,6 @@
 * output range at full-scale codes with VCOM moved toward each rail
-.param supply_start={vdd} ramp=1n reset_release=31n
+vprofile profile 0 1
+vrst_source rst_s 0 pwl(0 0 30n 0 31n {vddc})
 .include codes/range_vcom.sp
 .model vector_source d_source(input_file="$ROOT/benches/codes/range.txt")
 .include ../circuits/channel.sp
@@ -9,7 +10,7 @@
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb)
-tran 0.5n 13.552u 0 2n
+tran 0.5n 14.002u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata range.dat v(vc) v(vcom) v(vrt) v(vrb)

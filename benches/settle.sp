@@ -1,5 +1,6 @@
 * settling of 2 V steps between codes 100 and 920
-.param supply_start={vdd} ramp=1n reset_release=31n
+vprofile profile 0 1
+vrst_source rst_s 0 pwl(0 0 30n 0 31n {vddc})
 vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="$ROOT/benches/codes/settle.txt")
 .include ../circuits/channel.sp

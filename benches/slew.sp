@@ -1,5 +1,6 @@
 * peak output current on 2 V steps
-.param supply_start={vdd} ramp=1n reset_release=31n
+vprofile profile 0 1
+vrst_source rst_s 0 pwl(0 0 30n 0 31n {vddc})
 vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="$ROOT/benches/codes/slew.txt")
 .include ../circuits/channel.sp

@@ -146,3 +146,18 @@ def test_value_outside_run_fails():
     table = {"time": np.array([0.0, 1e-6]), "v(vc)": np.array([1.0, 2.0])}
     with pytest.raises(ValueError):
         bench.value_at(table, "v(vc)", 2e-6)
+
+
+def test_range_vcom_moves_only_between_lines(tmp_path):
+    path = tmp_path / "vcom.sp"
+    bench.range_vcom_source(path)
+    text = path.read_text().split("pwl(", 1)[1].rstrip(")\n").replace("\n+", " ")
+    words = text.split()
+    times = [float(word) for word in words[0::2]]
+    lines = bench.range_lines()
+    # each level holds from before its LINE until after its column end
+    for index, line in enumerate(lines):
+        hold_start, hold_end = times[2 * index], times[2 * index + 1]
+        assert hold_start < bench.clock_edge(line.start_edge) - 20e-9
+        if index + 1 < len(lines):
+            assert hold_end > line.end_time(0)

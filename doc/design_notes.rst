@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each entry is a failure met while designing the channel, with its cause and the fix. Figures
+name the deck that made them and are schematic simulations unless stated otherwise.
+
+Amplifier
+---------
+
+Replica servo offset
+   The first replica servo (NMOS inputs, PMOS mirror) left the replica midpoint 16 mV above VCOM.
+   Its mirror diode and its output sat 1.8 V apart, which made a systematic offset. A PMOS-input
+   servo with an NMOS mirror puts both nodes near 0.8 V, and the midpoint error fell to 0.5 mV.
+
+As1 threshold too high
+   The first As1 tripped at 0.3 V instead of 0.1 V and gave only 20 uA of boost, because its
+   selectors and offset pair ran in strong inversion and their drops did not cancel. Every selector
+   device now runs in weak inversion (10 um / 1 um at 1 uA), and the threshold current trips the
+   boost at about 93 mV.
+
+As1 threshold spread
+   A 30-seed mismatch run gave a 3-sigma trip spread of about 50 mV against the 30 mV budget. The
+   trip point moves by about 4.5 times the relative error of the threshold-to-tail current ratio,
+   and the bias mirrors were 1 um long. With 4 um mirrors the spread is 21 mV to 24 mV (3 sigma).
+
+Floating boost diode at ss_cold
+   The operating point failed at ss_cold with NaN on A1's mirror. The tail boost diode carries no
+   current at rest and floated on femtoampere leakage at -20 C. A 40 nA bleed to VSS holds it.
+
+S_Y charge on R
+   With equal devices in S_Y the first transient put 1.2 mV on R, which reaches the output doubled
+   (-2.4 mV at every code). A PMOS 2.5 times the NMOS makes their charges nearly cancel, and R
+   now moves by -0.28 mV at tt.
+
+Peak current short of 1.5 mA
+   The first A2 sourced 1.47 mA, because Y reached the low clamp before the PMOS gate had enough
+   drive. The PMOS went from 400 um to 560 um with a 4 pF level-shift capacitor and the low clamp
+   was lowered by about 0.1 V, which gives 2.16 mA (``slew`` at tt).
+
+High clamp leaking at ff_hot
+   At ff_hot the high clamp leaked 0.2 uA to 0.45 uA at the normal Y level, which cut A1's gain
+   to about 30 and gave a code-dependent error of +-1 mV. Its gate was raised by about 0.1 V. The
+   leak is now 20 nA to 50 nA, and the gate nodes at ff_hot reach 0.10 V and VDD - 0.05 V, so
+   they stay inside the rails but not 0.15 V inside.
+
+String and MDAC
+---------------
+
+Tap switches slow and hot
+   Tap switches of 4 um / 12 um gave 2.66 kohm tap to bus at ss_cold but 3.16 kohm slow and hot at
+   3.0 V, because mid-range taps lose the overdrive of both devices when hot. They are 4.5 um /
+   13.5 um, which gives 2.39 kohm at ss_cold and 2.82 kohm slow and hot.
+
+S1 resistance
+   S1 of 130 um / 80 um gave 60 ohm at 1.5 V at ss_cold, because at 1.5 V the PMOS carries little
+   and the NMOS sets the value. It is 200 um / 110 um, 39.8 ohm at ss_cold and 50.0 ohm slow and
+   hot.
+
+Bias and level shifter
+----------------------
+
+Bias current low
+   The first bias cut gave 4.05 uA instead of 5 uA at tt, because the 1:4 device sits above the
+   resistor with body effect and the rppd head resistance was left out of the hand estimate. The
+   resistor was shortened from 124 um to 109 um.
+
+Level shifter kick at ff_hot
+   When the input falls, the gate-drain capacitance of the 12 um pull-down kicks its drain to
+   -0.23 V for about 1 ns before the cross-coupled PMOS turns on, which puts 3.81 V across two
+   PMOS at ff_hot. A gated cascode on the pull-downs cut the kick to -0.09 V but stopped the
+   shifter flipping at VDDC 0.95 V in the slow and cold crossing, so the plain form is kept. The
+   kick stays open and is listed with the device voltages.
+
+Channel and testbenches
+-----------------------
+
+Operating point with the sequencer
+   The first channel benches stopped at the operating point with NaN on every supply node. The
+   RTL's outputs read 0 through d_cosim while the operating point is solved, so S_X, S_Y, S1 and
+   the refresh switches were open and X, R and the gate nodes of A2 had no DC path. The fixture
+   now holds the six inputs that RST_N drives high at VDDC through a bench switch until 1 ns, by
+   when the RTL is in its reset state.
+
+Operating point with reltol
+   ``reltol=1e-4`` alone made the operating point of the static channel fail, where the default
+   converged. The decks use Gear integration with KLU and the default tolerances. KLU gave the same
+   settling time as the sparse solver (128.32 ns) in 40 s instead of 58 s.
+
+Loop bench DC paths
+   The first loop bench pinned R and X through 1 Tohm and found R at 0.1 V, with a loop gain of
+   0.02, because picoamperes of switch leakage beat 1 Tohm. The DC paths are 1 Gohm, whose poles
+   lie below 200 Hz, far under the 1 kHz start of the sweep.
+
+d_cosim bit order
+   d_cosim maps the first node of a vector to its top bit, so the packed sequencer ports were
+   reversed in the first test. The wrapper now puts CLK in the top bit and the benches list it
+   first.

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work began, by working concrete cases through
+it at the worst corner with real loads. Every finding below has a fix in the plan and a test or run
+that covers it. The last column names what runs today; a test that is not built yet is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - On a step from code 100 to 920 the level-shift nodes of A2 follow Y past the rails (about
+       4.0 V on the PMOS gate, about -0.5 V on the NMOS gate). The refresh switches conduct, the
+       stored level shift drifts over the line and the quiescent current of A2 grows several-fold.
+     - serious
+     - Y is clamped to its reset level plus or minus the quiescent gate drive less 0.15 V,
+       referenced to the A2 replicas. Each refresh switch is of the type whose junctions stay
+       reverse-biased on its node (PMOS on the PMOS gate, NMOS on the NMOS gate).
+     - ``line`` bench at tt prints the quiescent current of A2 and both level-shift nodes at the end
+       of a 52 us line of 2 V steps. ``slew.peak_ratio`` uses the larger quiescent current of
+       before and after the steps.
+   * - 2
+     - A2's current imbalance during the reset flows through S1 and the 50 ohm of VCOM. With
+       diode-connected replicas at 0.75 V drain voltage and DIBL alone, 4 uA to 7 uA give 0.6 mV to
+       1.1 mV at the output, and replica mismatch pushes the 3-sigma sum past 5 mV.
+     - serious
+     - The refresh levels come from a replica stack of A2 whose midpoint is servoed to VCOM, so the
+       replicas run at the output's reset drain voltages. S1 is 50 ohm or less.
+     - ``dc`` bench at all three corners over 10 mismatch samples.
+   * - 3
+     - The load sits inside the loop, so the capacitor voltage settles as a second-order system
+       with zeta = 0.5 sqrt(fc / 6.37 MHz), not as a slew followed by a single pole. Below a
+       crossover of 15 MHz the capacitor overshoots by more than 20 mV, and OUT runs 0.3 V to 0.5 V
+       past its final value, which clips near the rails at 3.0 V.
+     - serious
+     - Crossover of 16 MHz or more at ss_cold. A2 is sized for the OUT excursion at 3.0 V. The model
+       describes the sample phase as this loop, with the bus pole, the current limit, clipping and
+       the boost threshold.
+     - ``settle`` bench, rising and falling, at every corner, and ``loop`` for the crossover and
+       phase margin. The model agreement row is pending with the model.
+   * - 4
+     - At VDD = 3.6 V the level shifters, the switches on low taps and A2 see about 3.35 V across
+       gate or drain, above the kit's 3.3 V rating.
+     - serious
+     - Every device whose gate swings over the whole supply has L of 0.6 um (NMOS) or 0.5 um
+       (PMOS). The supply range stays as specified, and the datasheet states that these devices
+       exceed the rating by up to 0.3 V above 3.3 V.
+     - The largest gate and drain voltages at ff_hot are pending with the datasheet.
+   * - 5
+     - A folded cascode delivers no more than its folding current, so boosting the tail alone
+       leaves Y slewing at about 25 uA and drives the input device into triode.
+     - minor
+     - As1 raises the folding sources together with the tail.
+     - ``slew`` at tt and ``settle`` at every corner.
+   * - 6
+     - After the 1 us reset a 52 us line holds 170 columns of 300 ns, while a QVGA row has 240
+       pixels of each colour.
+     - minor
+     - A channel serves up to 170 columns, so a row takes two channels per colour.
+     - ``line`` runs 170 columns.
+   * - 7
+     - About 80 CPU minutes for the whole sign-off, about 45 minutes on two cores.
+     - minor
+     - Three codes share one deck per dc sample, every deck saves only what it measures, and the
+       line bench starts first.
+     - CI prints its wall time and core count, recorded in the README.
+   * - 8
+     - The level shifters were only run with VDD and VDDC at the same end of their ranges. At slow,
+       -20 C, VDD 3.6 V and VDDC 1.08 V the pull-down NMOS sees only 1.08 V on its gate against a
+       PMOS with the full supply, and a shifter with a small margin at ss_cold does not flip.
+     - serious
+     - The level shifter is sized at slow and cold with VDD 3.6 V and VDDC 1.08 V.
+     - The block run of the shifter at that crossing. A printed row in the crossings run is pending.
