@@ -95,3 +95,51 @@ d_cosim bit order
    d_cosim maps the first node of a vector to its top bit, so the packed sequencer ports were
    reversed in the first test. The wrapper now puts CLK in the top bit and the benches list it
    first.
+
+Range bench moved VCOM inside a column
+   The first range run showed every point off by about 50 mV, because VCOM stepped to the next
+   line's level 100 ns before the next LINE, which fell inside the previous column with lines
+   27 clocks apart. Lines are now 28 clocks apart and VCOM steps between the column end and the
+   next LINE. A test of the vector generator checks that window.
+
+Start-up bench with two transients
+   The first start-up deck ran the two supply ramps as two transients with ``reset`` between them.
+   d_cosim could not start the RTL again after the reset and reported no ports. Both ramps now run
+   in one transient, with a power-down of 2 us between them and RST_N held low while the
+   supplies move.
+
+Reset waveform
+--------------
+
+The function bench at tt (``signoff sim signoff/video.toml function --corner tt``, schematic) was
+read through the reset and the first three columns, and ``make plots`` draws it into
+``doc/plots/reset.png``. All times below count from the clock edge that samples LINE.
+
+Up to 850 ns S_X holds X at 1.5000 V and A1 follows in unity gain, so R sits 0.09 mV below X
+(A1's own offset) and Y equals R. OUT and the load capacitor sit at VCOM under S1. When the
+refresh opens at 850 ns, X and R both move up by about 0.06 mV and settle back, since A1 is still
+in unity gain. S_X opens at 900 ns with a spike of 8 mV on X that A1 tracks and that decays within
+30 ns. S_Y opens at 950 ns and leaves R 0.23 mV lower than before (its charge injection). S1
+opens at 975 ns, and OUT moves by less than 0.2 mV. From then on the loop holds X at R plus the
+offset, so X ends the first column at 1499.77 mV, 0.25 mV below its reset value, and the output
+at code 512 reads 0.37 mV low, twice the shift of X as the capacitor ratio predicts.
+
+The second column (code 511) crosses from segment 32 to segment 31 and drives a spike of several
+tens of millivolts onto X while the buses change taps. It settles well within the column and the
+error at its end is the same -0.37 mV. The third column steps to code 15 (2.70 V). Y dips by
+about 0.4 V while A2 sources the load current and comes back to 42 mV below its reset level,
+which is the gate drive that A2's two devices need at an output of 2.7 V.
+
+Open points
+-----------
+
+Line drift
+   Over the 170 columns of the line bench at tt the column-end error moves from -0.38 mV to
+   +1.09 mV. X and R creep up together, as the amplifier's own long run showed at a smaller
+   scale (0.27 mV). In that run the creep was the same at 27 C and at 85 C, which points away
+   from junction leakage. The cause is not traced yet. Charge lost to the integration error of the default tolerances on the
+   floating nodes is one candidate, and a rerun with tighter tolerances is the next step.
+
+Bias current over corners
+   The constant-gm reference keeps the consumers' gm within 7 % but its current moves from
+   23.8 uA (ss_cold) to 39.9 uA (ff_hot) in all, against the 30 uA budget at tt.
