@@ -52,7 +52,9 @@ that covers it. The last column names what runs today; a test that is not built 
      - Every device whose gate swings over the whole supply has L of 0.6 um (NMOS) or 0.5 um
        (PMOS). The supply range stays as specified, and the datasheet states that these devices
        exceed the rating by up to 0.3 V above 3.3 V.
-     - The largest gate and drain voltages at ff_hot are pending with the datasheet.
+     - The largest gate and drain voltages at ff_hot are not printed yet and are listed in
+       ``signoff/pending``. The level shifter's block run at ff_hot found 3.66 V on its NMOS and
+       a 1 ns excursion of 3.81 V on two PMOS.
    * - 5
      - A folded cascode delivers no more than its folding current, so boosting the tail alone
        leaves Y slewing at about 25 uA and drives the input device into triode.
@@ -77,4 +79,7 @@ that covers it. The last column names what runs today; a test that is not built 
        PMOS with the full supply, and a shifter with a small margin at ss_cold does not flip.
      - serious
      - The level shifter is sized at slow and cold with VDD 3.6 V and VDDC 1.08 V.
-     - The block run of the shifter at that crossing. A printed row in the crossings run is pending.
+     - Row ``shifter_flip_high_vdd_low_vddc`` of the ``shifter`` bench, at ss_cold with VDD 3.6 V
+       and VDDC 1.08 V, each output into 3 pF: 3.75 ns against 10 ns
+       (``signoff sim signoff/video.toml shifter --corner ss_cold --at vdd=3.6 --at vddc=1.08``,
+       schematic).
