@@ -46,8 +46,11 @@ xgk ghs vbn vss vss sg13_hv_nmos w=21u l=0.6u ng=1 as=7.14p ad=7.14p ps=42.68u p
 xgc gh vss cap_cmim w=15u l=15u  $ 0.34 pF holds GH against the clamp's gate coupling
 
 * low clamp gate one PMOS drop above R
-xfl vss r gl gl sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ 0.25 uA at low density, about 0.5 V above R
-xfs gl pbias vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.25 uA into the follower
+* GL starts from 0 V at power-up and only its source current lifts it. While it climbs it
+* couples onto R through xfl, so it must reach its level before the first S_Y opens, which
+* takes 1 uA at ss_cold where the bias comes up last.
+xfl vss r gl gl sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  $ 1 uA at low density, about 0.5 V above R
+xfs gl pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA into the follower, 3 V/us on the 0.34 pF
 xlc gl vss cap_cmim w=15u l=15u  $ 0.34 pF holds GL against the clamp's gate coupling
 
 * PMOS bias for the servo and clamp branches

@@ -43,6 +43,16 @@ High clamp leaking at ff_hot
    leak is now 20 nA to 50 nA, and the gate nodes at ff_hot reach 0.10 V and VDD - 0.05 V, so
    they stay inside the rails but not 0.15 V inside.
 
+GL late after power-up at ss_cold
+   The start-up bench at ss_cold read the first column 16.7 mV high after the 1 us ramp and
+   3.37 mV high after the 20 us ramp. The low clamp gate GL charges from 0 V on its follower
+   current alone, 0.25 uA into 0.34 pF or about 0.8 V/us, and at ss_cold the bias comes up about
+   1 us later than at tt. GL was still climbing 0.28 V through the first column and pulled the
+   held R up 8.8 mV through the follower's gate capacitance, which the output shows doubled. The
+   follower now runs at 1 uA with a device four times wider, which keeps its density and so GL's
+   level, and GL settles 0.7 us before S_Y opens (0.16 mV and 0.26 mV after the two ramps,
+   ``signoff sim signoff/video.toml startup --corner ss_cold``, schematic).
+
 String and MDAC
 ---------------
 
