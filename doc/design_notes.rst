@@ -123,7 +123,8 @@ Reset waveform
 
 The function bench at tt (``signoff sim signoff/video.toml function --corner tt``, schematic) was
 read through the reset and the first three columns, and ``make plots`` draws it into
-``doc/plots/reset.png``. All times below count from the clock edge that samples LINE.
+``doc/plots/reset.png``. It was read before and after the change to the low-clamp reference, and
+the values below agree to 0.01 mV. All times below count from the clock edge that samples LINE.
 
 Up to 850 ns S_X holds X at 1.5000 V and A1 follows in unity gain, so R sits 0.09 mV below X
 (A1's own offset) and Y equals R. OUT and the load capacitor sit at VCOM under S1. When the
@@ -144,11 +145,17 @@ Open points
 -----------
 
 Line drift
-   Over the 170 columns of the line bench at tt the column-end error moves from -0.38 mV to
-   +1.09 mV. X and R creep up together, as the amplifier's own long run showed at a smaller
-   scale (0.27 mV). In that run the creep was the same at 27 C and at 85 C, which points away
-   from junction leakage. The cause is not traced yet. Charge lost to the integration error of the default tolerances on the
-   floating nodes is one candidate, and a rerun with tighter tolerances is the next step.
+   Over the 170 columns of the line bench at tt the column-end error moves from -0.37 mV to
+   +1.87 mV, with X and R creeping up together. A 30-column copy of the bench at tt, run before
+   the change to the low-clamp reference, traced it to integration error rather than to the
+   circuit. The drift of R falls from 5.2 uV to 0.45 uV per column, and that of the error from
+   8.4 uV to 0.35 uV, once ``chgtol=1e-17 abstol=1e-14 vntol=1e-8`` and a 0.5 ns maximum step
+   are set. The solver makes no difference, the trapezoidal method doubles the drift, and
+   ``reltol=1e-4`` stops the operating point and the transient alike. The kit's sg13_hv model has
+   no gate current, and the switch leakage is far too small. The line bench keeps the default
+   tolerances for now, because the tight setting costs 2.2 times the run time on the longest
+   bench of CI. Its figure therefore overstates the error at the end of the line by up to about
+   2 mV.
 
 Bias current over corners
    The constant-gm reference keeps the consumers' gm within 7 % but its current moves from

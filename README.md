@@ -23,40 +23,44 @@ VCOM - 1.25 V.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/video.toml` of the first cut, on the
-schematic with the kit's models (no layout is drawn yet). The worst value over the corners run is
-given, with the corner where it occurs. The dc row covers 10 fixed-seed mismatch samples at each
-corner. Corners are tt (3.3 V, 27 C), ss_cold (ss MOS, high passives, 3.0 V, -20 C) and ff_hot (ff
-MOS, low passives, 3.6 V, 85 C).
+Every figure below comes from the `signoff run signoff/video.toml` of the last CI run of the
+first cut, on the schematic with the kit's models (no layout is drawn yet). The worst value over
+the corners run is given, with the corner where it occurs. The dc row covers 10 fixed-seed
+mismatch samples at each corner. Corners are tt (3.3 V, 27 C), ss_cold (ss MOS, high passives,
+3.0 V, -20 C) and ff_hot (ff MOS, low passives, 3.6 V, 85 C).
 
 | row | limit | worst | corner | bench | status |
 |---|---|---|---|---|---|
 | settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 134 ns | ss_cold | settle | met |
-| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 2.02 mV | ff_hot, sample 2 | dc | met |
+| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 2.01 mV | ff_hot, sample 2 | dc | met |
 | lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | range | met |
 | highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | range | met |
-| phase margin, sample phase, codes 64, 512, 960 | 55 deg | 74.7 deg | ss_cold | loop | met |
+| phase margin, sample phase, codes 64, 512, 960 | 55 deg | 74.9 deg | ss_cold | loop | met |
 | phase margin, A1 in unity gain during the reset | 55 deg | 110 deg | ff_hot | loop | met |
-| peak output current | 1.5 mA | 2.16 mA | tt | slew | met |
+| peak output current | 1.5 mA | 2.15 mA | tt | slew | met |
 | peak current over A2's quiescent current | 30 | 43 | tt | slew | met |
-| supply current over a 52 us line | 1.7 mA | 0.636 mA | tt | line | met |
-| worst column-end error over a 52 us line | 5 mV | 1.09 mV | tt | line | met |
+| supply current over a 52 us line | 1.7 mA | 0.637 mA | tt | line | met |
+| worst column-end error over a 52 us line | 5 mV | 1.87 mV | tt | line | met |
 | worst column-end error, 12 columns across segment edges | 5 mV | 1.19 mV | ff_hot | function | met |
-| first column after supply ramps of 1 us and 20 us | 5 mV | 16.7 mV | ss_cold | startup | missed, pending |
+| first column after supply ramps of 1 us and 20 us | 5 mV | 1.15 mV | ff_hot | startup | met |
+| level shifter delay into 3 pF (own row) | 10 ns | 3.92 ns | ss_cold | shifter | met |
+| the same at VDD 3.6 V, VDDC 1.08 V, ss_cold (own row) | 10 ns | 3.75 ns | ss_cold | shifter | met |
 | INL and DNL over all codes, from the model | 1 LSB, 0.5 LSB | | | linearity | pending, no model yet |
 | model settling against the transistors | 15 % | | | model | pending, no model yet |
 | sequencer bench, reset test, flow | | | | logic, flow | pending, not built yet |
 
-The stretch rows read 134 ns against 180 ns (met) and 2.02 mV against 2 mV (missed by one sample
+The stretch rows read 134 ns against 180 ns (met) and 2.01 mV against 2 mV (missed by one sample
 at ff_hot). The supply current counts VDD, VDDO, VDDC and the string current from VRT. The
 sequencer runs as RTL, which draws no current, so only the level shifters' share of the logic
 supply is in that figure. The peak current and the phase margins are on the amplifier's schematic
 until its layout is drawn and extracted.
 
-At the end of the 52 us line at tt, A2's quiescent current read 41.61 uA against 41.38 uA at the
-end of the second column (same code, output at 0.5 V), and both level-shift nodes had moved by
-less than 0.3 mV. The S1 current at the end of the reset stayed within 8.5 uA over every dc sample
-(0.85 mV through S1 and the 50 ohm of VCOM).
+The line's column-end error moves from 0.37 mV at the first column to 1.87 mV at the last. Most
+of that rise is integration error of the simulator on the held nodes, as doc/design_notes.rst
+explains, so the figure overstates the error. At the end of the line A2's quiescent current read
+41.62 uA against 41.38 uA at the end of the second column (same code, output at 0.5 V), and both
+level-shift nodes had moved by less than 0.3 mV. The S1 current at the end of the reset stayed
+within 8.5 uA over every dc sample (0.85 mV through S1 and the 50 ohm of VCOM).
 
 ## Using it
 
@@ -99,8 +103,8 @@ schematic with estimated wire loads.
 `.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
 It prints its wall time and the core count at the end.
 
-A whole `.ci/run` on a fresh clone took 1735 s on 8 cores (the first cut, with two other
-simulations sharing the machine). Its ngspice runs add up to about 123 minutes. The line bench
+A whole `.ci/run` on a fresh clone took 1615 s on 8 cores (the first cut, with one other
+simulation sharing the machine). Its ngspice runs add up to about 123 minutes. The line bench
 is the longest single run at about 21 minutes, then the three range runs at about 6 minutes
 each, and the 30 dc samples take about 2 minutes each. On two cores the whole run should take
 about 65 to 75 minutes.
