@@ -128,12 +128,13 @@ the values below agree to 0.01 mV. All times below count from the clock edge tha
 
 Up to 850 ns S_X holds X at 1.5000 V and A1 follows in unity gain, so R sits 0.09 mV below X
 (A1's own offset) and Y equals R. OUT and the load capacitor sit at VCOM under S1. When the
-refresh opens at 850 ns, X and R both move up by about 0.06 mV and settle back, since A1 is still
-in unity gain. S_X opens at 900 ns with a spike of 8 mV on X that A1 tracks and that decays within
-30 ns. S_Y opens at 950 ns and leaves R 0.23 mV lower than before (its charge injection). S1
-opens at 975 ns and its channel charge kicks OUT down to 1.32 V for about 3 ns. The loop pulls
-OUT back within 5 ns, and the load capacitor, which dipped by 3.7 mV behind its 500 ohm, is back
-within 0.3 mV of COM 35 ns later. From then on the loop holds X at R plus the
+refresh opens at 850 ns, R kicks by 1.5 mV and X by 0.7 mV, and both settle back to within
+0.06 mV of their earlier values, since A1 is still in unity gain. S_X opens at 900 ns and moves X
+by less than 1 mV for a few nanoseconds. S_Y opens at 950 ns and leaves R 0.23 mV lower than
+before (its charge injection). S1 opens at 975 ns and its channel charge kicks OUT down to 1.32 V
+for about 3 ns, which pulls X down by 143 mV through Cfb. X is free by then, so its charge is
+kept and the loop pulls OUT and X back within 5 ns. The load capacitor dips by 3.7 mV behind its
+500 ohm and is back within 0.3 mV of COM 35 ns later. From then on the loop holds X at R plus the
 offset, so X ends the first column at 1499.77 mV, 0.25 mV below its reset value, and the output
 at code 512 reads 0.37 mV low, twice the shift of X as the capacitor ratio predicts.
 
