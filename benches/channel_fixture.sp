@@ -65,13 +65,11 @@ spower_sy sy vddc power_on 0 power_on_hold
 spower_sx sx vddc power_on 0 power_on_hold
 spower_grp4 grp4 vddc power_on 0 power_on_hold
 spower_row0 row0 vddc power_on 0 power_on_hold
-aoutputs_high [rf_d s1_d sy_d sx_d grp4_d row0_d] [rf_o s1_o sy_o sx_o grp4_o row0_o] cell_outputs_high
-aoutputs_low [fine3_d fine2_d fine1_d fine0_d grp7_d grp6_d grp5_d grp3_d grp2_d grp1_d grp0_d
-+ row7_d row6_d row5_d row4_d row3_d row2_d row1_d]
-+ [fine3_o fine2_o fine1_o fine0_o grp7_o grp6_o grp5_o grp3_o grp2_o grp1_o grp0_o
-+ row7_o row6_o row5_o row4_o row3_o row2_o row1_o] cell_outputs_low
-.model cell_outputs_high dac_bridge(out_low=0 out_high={vddc} t_rise=50p t_fall=50p)
-.model cell_outputs_low dac_bridge(out_low=0 out_high={vddc} t_rise=50p t_fall=50p)
+aoutputs [rf_d s1_d sy_d sx_d fine3_d fine2_d fine1_d fine0_d grp7_d grp6_d grp5_d grp4_d grp3_d grp2_d grp1_d grp0_d
++ row7_d row6_d row5_d row4_d row3_d row2_d row1_d row0_d]
++ [rf_o s1_o sy_o sx_o fine3_o fine2_o fine1_o fine0_o grp7_o grp6_o grp5_o grp4_o grp3_o grp2_o grp1_o grp0_o
++ row7_o row6_o row5_o row4_o row3_o row2_o row1_o row0_o] cell_outputs
+.model cell_outputs dac_bridge(out_low=0 out_high={vddc} t_rise=50p t_fall=50p)
 rdrive_rf rf_o rf 1k
 rdrive_s1 s1_o s1 1k
 rdrive_sy sy_o sy 1k

@@ -118,9 +118,6 @@ def output_range():
     lines = bench.range_lines()
     errors = bench.column_errors(data, lines)
     count = len(bench.RANGE_MARGINS)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise SystemExit("SIGNOFF_VDD is not set")
     ideal = [bench.ideal_output(line.codes[0], bench.value_at(data, "v(vrt)", line.end_time(0)),
                                 bench.value_at(data, "v(vrb)", line.end_time(0)),
                                 bench.value_at(data, "v(vcom)", line.end_time(0))) for line in lines]

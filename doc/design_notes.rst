@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the channel, with its cause and the fix. Figures
-name the deck that made them and are schematic simulations unless stated otherwise.
+Each entry is a failure met while designing the channel, with its cause and the fix. Every
+figure is from a schematic simulation. Figures in the block sections (amplifier, string and MDAC,
+bias and level shifter) come from block decks run while each block was designed, which are not
+kept in the repository. Figures that a bench of ``signoff/video.toml`` made name that bench.
 
 Amplifier
 ---------

@@ -53,7 +53,7 @@ that covers it. The last column names what runs today; a test that is not built 
        (PMOS). The supply range stays as specified, and the datasheet states that these devices
        exceed the rating by up to 0.3 V above 3.3 V.
      - The largest gate and drain voltages at ff_hot are not printed yet and are listed in
-       ``signoff/pending``. The level shifter's block run at ff_hot found 3.66 V on its NMOS and
+       ``signoff/pending``. The level shifter's block run at ff_hot (schematic, a design deck not kept) found 3.66 V on its NMOS and
        a 1 ns excursion of 3.81 V on two PMOS.
    * - 5
      - A folded cascode delivers no more than its folding current, so boosting the tail alone
