@@ -103,8 +103,8 @@ schematic with estimated wire loads.
 `.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
 It prints its wall time and the core count at the end.
 
-A whole `.ci/run` on a fresh clone took 1615 s on 8 cores (the first cut, with one other
-simulation sharing the machine). Its ngspice runs add up to about 123 minutes. The line bench
+A whole `.ci/run` on a fresh clone took 1379 s on 8 cores (the first cut, with nothing else
+running). Its ngspice runs add up to about 123 minutes. The line bench
 is the longest single run at about 21 minutes, then the three range runs at about 6 minutes
 each, and the 30 dc samples take about 2 minutes each. On two cores the whole run should take
 about 65 to 75 minutes.
