@@ -8,9 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import channel_bench as bench  # noqa: E402
+import device_voltages  # noqa: E402
 
 BAND = 20e-3
 ERROR_LIMIT = 5e-3
+RATED_SUPPLY = 3.3
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def table(name):
@@ -37,7 +40,8 @@ def step_times(data, line, columns):
 
 def settle():
     line = bench.SCHEDULES["settle"]()[0]
-    results = step_times(table("settle"), line, range(1, len(line.codes)))
+    data = table("settle")
+    results = step_times(data, line, range(1, len(line.codes)))
     figures = {}
     for rising, name in ((True, "rise_ns"), (False, "fall_ns")):
         values = [value for edge, value in results if edge == rising]
@@ -47,6 +51,35 @@ def settle():
             print(f"a {name[:4]} step did not settle within its column; the column length stands in")
         figures[name] = max(column_length() if value is None else value for value in values)
     figures["time_ns"] = max(figures.values())
+
+    # A2's quiescent current at the end of the reset and at the end of the last column shows
+    # whether the steps left the boost or the clamp on
+    reset_end = bench.clock_edge(line.start_edge + bench.RESET_CLOCKS - 1)
+    last_end = line.end_time(len(line.codes) - 1)
+    figures["a2_quiescent_before_ua"] = -bench.average(data, "i(vddo_source)", reset_end - 20e-9, reset_end) * 1e6
+    figures["a2_quiescent_after_ua"] = -bench.average(data, "i(vddo_source)", last_end - 20e-9, last_end) * 1e6
+    figures |= device_stress("settle")
+    return figures
+
+
+def device_stress(name):
+    """Largest MOS voltages of each block, from the run's node table above the 3.3 V rating."""
+    raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}_nodes.raw"
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not raw.exists():
+        if not supply <= RATED_SUPPLY:
+            raise SystemExit(f"{raw.name} is missing at VDD {supply} V")
+        print(f"device voltages are taken above {RATED_SUPPLY} V only, this run is at {supply} V")
+        return {}
+    subcircuits = device_voltages.read_subcircuits(sorted((ROOT / "circuits").glob("*.sp")))
+    fixture = device_voltages.logical_lines((ROOT / "benches/channel_fixture.sp").read_text())
+    devices = device_voltages.flatten([line for line in fixture if line.startswith("xchan ")], subcircuits)
+    if not devices:
+        raise SystemExit("no MOS found below the channel")
+    figures = {}
+    for (block, pair), (value, path) in sorted(device_voltages.largest(devices, device_voltages.read_raw(raw)).items()):
+        print(f"{block} v{pair} {value:.3f} V at {path}")
+        figures[f"vmax_{block}_{pair}_v"] = value
     return figures
 
 

@@ -9,10 +9,19 @@ vcom_source vcom_s 0 1.5
 
 .control
 set num_threads=1
-save v(vc) v(vcom) v(vrt) v(vrb)
+* every node is kept above the 3.3 V rating, for the device voltages
+let supply = @evdd[gain]
+if supply > 3.3
+  save all
+else
+  save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
+end
 tran 0.5n 2.302u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(vc) v(vcom) v(vrt) v(vrb)
+wrdata settle.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
+if supply > 3.3
+  write settle_nodes.raw
+end
 .endc
 .end
