@@ -4,7 +4,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl codes test signoff check plots clean
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,high_vdd_low_vddc
+
+.PHONY: all rtl codes layout test signoff check plots crossings clean
 
 all: rtl codes
 	signoff sim signoff/video.toml line --corner tt
@@ -15,6 +19,16 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# the amplifier's layout: each sub-block alone, then the top that places and wires them
+layout: build/layout/amplifier.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
+build/layout/amplifier.gds: build/layout/a1.gds build/layout/boost.gds build/layout/a2.gds
+
 codes: benches/channel_bench.py
 	$(PYTHON) benches/channel_bench.py
 
@@ -22,16 +36,25 @@ test: rtl codes
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole; the pending list is printed whatever the verdict
-signoff: rtl codes
+signoff: rtl codes layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
 
-# reset waveform for the documentation, from the function bench at tt
-plots: rtl codes
+# reset waveform from the function bench at tt, and the amplifier's layout
+plots: rtl codes layout
 	signoff sim signoff/video.toml function --corner tt
 	$(PYTHON) doc/plot_reset.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI; the report keeps failures
+crossings: rtl codes layout
+	mkdir -p build
+	signoff sim crossings/crossings.toml settle loop function startup shifter dc --corner $(CROSSINGS) \
+		--samples 1 --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; echo "signoff sim exit status $$status"
+	$(PYTHON) crossings/report.py build/crossings.log doc/crossings.rst
 
 clean:
 	rm -rf build

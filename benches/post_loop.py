@@ -35,14 +35,27 @@ def phase_margin(frequency, loop_gain):
     return crossing, 180.0 + np.degrees(phase_at)
 
 
+def amplifier_alone(folder):
+    crossing, margin = phase_margin(*read_loop(folder / "loop_amplifier.dat"))
+    print(f"fc_mhz = {crossing / 1e6:.4g}")
+    print(f"pm_deg = {margin:.4g}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    margins = []
+    if sys.argv[1:] == ["amplifier"]:
+        return amplifier_alone(folder)
+    if sys.argv[1:]:
+        raise SystemExit("usage: post_loop.py [amplifier]")
+    margins, crossings = [], []
     for level in (64, 512, 960):
         crossing, margin = phase_margin(*read_loop(folder / f"loop_sample_{level}.dat"))
         print(f"sample_fc_{level}_mhz = {crossing / 1e6:.4g}")
         print(f"sample_pm_{level}_deg = {margin:.4g}")
         margins.append(margin)
+        crossings.append(crossing)
+    # the settling estimate needs 16 MHz or more at every code
+    print(f"sample_fc_mhz = {min(crossings) / 1e6:.4g}")
     crossing, margin = phase_margin(*read_loop(folder / "loop_reset.dat"))
     print(f"reset_fc_mhz = {crossing / 1e6:.4g}")
     print(f"sample_pm_deg = {min(margins):.4g}")

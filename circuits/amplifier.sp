@@ -1,19 +1,8 @@
-* video amplifier: A1 with its slew boost, A2, the offset store and the unity-gain switch
+* video amplifier: A1 with its slew boost, A2, and the offset store with the unity-gain switch
 
 .subckt amplifier x out vcom sy syb rf rfb ib1 ib2 ib3 ib4 vdd vss vddo vsso
 xa1 x r y boostn boostp ib1 ib2 vdd vss a1
 xboost x r boostn boostp ib3 vdd vss boost
 xa2 y out r vcom rf rfb ib4 vdd vss vddo vsso a2
-
-* offset store on the inverting input
-xcaz r vss cap_cmim w=25.6u l=25.6u  $ 1 pF keeps S_Y injection and leakage within budget
-
-* unity-gain switch from Y to R
-xsy y r sy syb vdd vss transmission_gate wn=1u wp=2.5u
-
-* half-size dummies on R, driven in antiphase
-* Each takes back its own device's half of the channel charge, so the cancellation holds at every
-* supply. The NMOS and PMOS charges alone scale differently with VDD.
-xdummy_n r syb r vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdummy_p r sy r vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xstore y r sy syb vdd vss offset_store
 .ends amplifier
