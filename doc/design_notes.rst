@@ -55,6 +55,45 @@ GL late after power-up at ss_cold
    level, and GL settles 0.7 us before S_Y opens (0.16 mV and 0.26 mV after the two ramps,
    ``signoff sim signoff/video.toml startup --corner ss_cold``, schematic).
 
+Offset at fast and hot
+   The function bench read the same error at every code: -1.06 mV at ff_hot, -0.40 mV at tt and
+   +0.25 mV at ss_cold. We read X, R and OUT through the reset of a short copy of the function
+   bench (reset and first column) at the three corners. S_X moved X by -0.14 mV at ff_hot, but R
+   followed it through A1 in unity gain, so its two effects on the output cancelled. S_Y moved R
+   by -0.38 mV at ff_hot, -0.17 mV at tt and +0.06 mV at ss_cold, which the output shows doubled.
+   Its NMOS charge grows with VDD while its PMOS charge does not, so the 2.5:1 ratio cancels at tt
+   only. Half-size dummies of each type on R, driven in antiphase, now take back each device's
+   own share. The error at code 512 after the reset is -0.10 mV (tt), -0.04 mV (ss_cold) and
+   -0.08 mV (ff_hot) in that copy, and the function bench reads -0.16 mV, -0.14 mV and -0.24 mV
+   (``signoff sim signoff/video.toml function``, schematic).
+
+S1 current from replica mismatch
+   The dc bench printed up to 8.4 uA through S1 at the end of the reset over 10 samples, against
+   the 4.5 uA budget. During the refresh the imbalance in a sample is set by the mismatch of each
+   replica against its output device, and both run near weak inversion, where a millivolt of
+   threshold is about 2.5 % of current. Two changes were made. First, the replicas run at 1:2
+   instead of 1:10, with the same 10 um fingers (five times the area): the worst sample at
+   ss_cold fell to 5.7 uA (``dc`` at ss_cold, 10 samples). Second, half-size dummies on both gate
+   nodes take back the refresh switches' charge, which removed a step of about +1 uA at the
+   refresh opening. The current at the moment S_X opens, when Cfb takes its charge, differs from
+   the printed one (20 ns after S_Y opens) by less than 1 uA.
+   The worst samples are now -5.3 uA (ss_cold) and -7.4 uA (ff_hot), 0.7 mV at the output at
+   most, and the worst dc error is 1.50 mV (``dc`` at ss_cold and ff_hot, 10 samples each,
+   schematic). A replica cannot match an output device better than its area allows, so the
+   budget needs the output devices themselves in the servo loop, with S1 open while the servo
+   settles. That changes the reset sequence and is left open.
+
+MIM units above the generator's limit
+   The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
+   one 52 um and one 32.5 um square. Each is now four equal units (26 um and 16.25 um), which adds
+   1 % of perimeter capacitance.
+
+Output NMOS bulk
+   A2's output NMOS had its bulk on VSSO. In the drawn amplifier the p-substrate under it is
+   tied to VSS, and two nets that tap the substrate are one net in extraction. Its bulk is now
+   VSS, which is what the silicon gives. VSSO and VSS differ only by the IR drop of the output
+   current, so the body effect is negligible.
+
 String and MDAC
 ---------------
 

@@ -4,7 +4,9 @@ Design review
 The plan of the channel was reviewed before design work began, by working concrete cases through
 it at the worst corner with real loads. Every finding below has a fix in the plan and a test or run
 that covers it. The last column names what runs today; a test that is not built yet is listed in
-``signoff/pending``.
+``signoff/pending``. Findings 8 to 12 come from a review of the first cut, in which every netlist,
+the fixture, the decks and their measurement code were read and the settle and reset waveforms
+were looked at in all three corners. Finding 13 came from a second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +54,9 @@ that covers it. The last column names what runs today; a test that is not built 
      - Every device whose gate swings over the whole supply has L of 0.6 um (NMOS) or 0.5 um
        (PMOS). The supply range stays as specified, and the datasheet states that these devices
        exceed the rating by up to 0.3 V above 3.3 V.
-     - The largest gate and drain voltages at ff_hot are not printed yet and are listed in
-       ``signoff/pending``. The level shifter's block run at ff_hot (schematic, a design deck not kept) found 3.66 V on its NMOS and
-       a 1 ns excursion of 3.81 V on two PMOS.
+     - The ``settle`` bench prints the largest gate-source, gate-drain and drain-source voltage of
+       each block in every run above 3.3 V, so at ff_hot. doc/design_notes.rst gives the figures
+       and the reason for each one above 3.6 V.
    * - 5
      - A folded cascode delivers no more than its folding current, so boosting the tail alone
        leaves Y slewing at about 25 uA and drives the input device into triode.
@@ -74,6 +76,46 @@ that covers it. The last column names what runs today; a test that is not built 
        line bench starts first.
      - CI prints its wall time and core count, recorded in the README.
    * - 8
+     - The function bench reads one error at every code, -1.08 mV at ff_hot, -0.36 mV at tt and
+       +0.26 mV at ss_cold. It comes from the reset, and it takes a fifth of the limit before any
+       mismatch. The dc stretch row misses by one sample at ff_hot.
+     - serious
+     - S_Y's NMOS and PMOS charges on R cancel only near tt. Half-size dummies of each type on R,
+       driven in antiphase, take back each device's own share at every supply.
+     - ``function`` and ``dc`` at every corner, and ``make crossings``.
+   * - 9
+     - The current through S1 at the end of the reset reaches 8.4 uA in a mismatch sample, against
+       the 4.5 uA of finding 2.
+     - serious
+     - Replicas at 1:2 instead of 1:10, and dummies against the refresh switches' charge. The worst
+       sample is still 7.4 uA at ff_hot (0.7 mV at the output). Meeting 4.5 uA needs the output
+       devices in the servo loop, which changes the reset sequence, so the item stays open in
+       ``signoff/pending``.
+     - ``dc`` at every corner over 10 samples prints ``s1_current_ua``.
+   * - 10
+     - As1's trip threshold spreads by 21 mV to 24 mV (3 sigma). A sample whose threshold sits near
+       the residue of a step keeps boosting, and one whose threshold is high slows every step. No
+       bench settled a mismatch sample.
+     - minor
+     - Settling is run on mismatch samples, and the bench prints A2's quiescent current before and
+       after the steps.
+     - Row ``settle_time_mismatch``: ``settle`` over 5 samples at ss_cold and ff_hot.
+   * - 11
+     - The crossover is set by A2's transconductance against the capacitance at Y and the load.
+       With fast MOS and slow capacitors, or with the extracted wiring, it can fall below the
+       16 MHz floor of finding 3.
+     - minor
+     - 16 MHz is kept as a floor in the crossings and on the extracted amplifier.
+     - Row ``crossover_floor`` of ``loop`` (``loop.sample_fc_mhz``), on the extracted amplifier at
+       every corner and in ``make crossings``.
+   * - 12
+     - The line bench's column-end error grows from 0.37 mV to 1.87 mV over the line, most of it
+       the simulator's charge error on the held nodes.
+     - minor
+     - None for the limit, which the figure meets as an upper bound. The model's droop from the
+       leakage run is the figure that describes the circuit.
+     - ``line`` at tt.
+   * - 13
      - The level shifters were only run with VDD and VDDC at the same end of their ranges. At slow,
        -20 C, VDD 3.6 V and VDDC 1.08 V the pull-down NMOS sees only 1.08 V on its gate against a
        PMOS with the full supply, and a shifter with a small margin at ss_cold does not flip.

@@ -1,0 +1,700 @@
+# A2 output stage, drawn from the sg13g2 device generators
+
+file mkdir build/layout
+load a2 -force
+select top cell
+select area
+delete
+box 0 0 0 0
+snap internal
+
+# device sizes: type, width per finger, length, fingers
+set size {
+    xpout     {pmos 10   0.5 56}
+    xprep     {pmos 10   0.5 28}
+    xnout     {nmos 10   0.6 20}
+    xnrep     {nmos 10   0.6 10}
+    xrp       {pmos 1    0.5 1}
+    xrp_dummy {pmos 0.5  0.5 1}
+    xrn       {nmos 1    0.6 1}
+    xrn_dummy {nmos 0.5  0.6 1}
+    xpref     {pmos 14   0.5 4}
+    xnref     {nmos 13   0.6 2}
+    xsink     {nmos 4    2   1}
+    xtail     {pmos 2    2   1}
+    xsa       {pmos 8    1   1}
+    xsb       {pmos 8    1   1}
+    xla       {nmos 2    2   1}
+    xlb       {nmos 2    2   1}
+    xch       {pmos 14   0.5 10}
+    xcl       {nmos 10   0.6 2}
+    xga       {nmos 1    0.6 1}
+    xgb       {nmos 10   0.6 2}
+    xgs       {pmos 2    2   1}
+    xgk       {nmos 7    0.6 3}
+    xfl       {pmos 10   0.5 16}
+    xfs       {pmos 2    2   1}
+    xpb       {pmos 2    2   1}
+    xnb       {nmos 5.2  0.6 1}
+}
+
+# MIM unit sides in um
+set mim_side {xcp 26 xcn 16.25 xcs 25 xgc 15 xlc 15}
+
+# drawing helpers
+
+proc fmt {v} { return [format %.3f $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+proc patch {layer x y hw hh} {
+    rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]
+}
+
+# via area with both metals grown around it
+proc via {cut lower upper x1 y1 x2 y2 {grow 0.06}} {
+    rect $lower [expr {$x1-$grow}] [expr {$y1-$grow}] [expr {$x2+$grow}] [expr {$y2+$grow}]
+    rect $upper [expr {$x1-$grow}] [expr {$y1-$grow}] [expr {$x2+$grow}] [expr {$y2+$grow}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+proc via2 {x1 y1 x2 y2} { via via2 m2 m3 $x1 $y1 $x2 $y2 }
+
+# wires centred on a line
+proc hwire {layer y x1 x2 w} {
+    rect $layer [expr {min($x1,$x2)}] [expr {$y-$w/2.0}] [expr {max($x1,$x2)}] [expr {$y+$w/2.0}]
+}
+proc vwire {layer x y1 y2 w} {
+    rect $layer [expr {$x-$w/2.0}] [expr {min($y1,$y2)}] [expr {$x+$w/2.0}] [expr {max($y1,$y2)}]
+}
+
+# MOS by the centre of its core, with a guard ring
+# The offsets used below (finger pitch l + 0.38, gate contact 0.22 beyond the
+# channel, ring 0.45 beyond the outer columns) are those of the kit's hv generator.
+proc mos {name cx cy} {
+    global size geometry
+    lassign [dict get $size $name] kind w l nf
+    box 0 0 0 0
+    set p [sg13g2::sg13_hv_${kind}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 1
+    dict set p conn_gates 1
+    dict set p viasrc 0
+    dict set p viadrn 0
+    dict set p viagate 100
+    dict set p doports 0
+    magic::gencell sg13g2::sg13_hv_$kind $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [fmt [expr {$cx - ($x1+$x2)/2.0}]]um
+    move n [fmt [expr {$cy - ($y1+$y2)/2.0}]]um
+    select clear
+    set pitch [expr {$l + 0.38}]
+    dict set geometry $name [dict create kind $kind w $w l $l nf $nf cx $cx cy $cy \
+        pitch $pitch xo [expr {$nf*$pitch/2.0}]]
+}
+
+proc halfwidth {name} {
+    global size
+    lassign [dict get $size $name] kind w l nf
+    return [expr {$nf*($l + 0.38)/2.0}]
+}
+
+proc prop {name key} { global geometry; return [dict get $geometry $name $key] }
+
+# source/drain column k, from the left
+proc column {name k} {
+    return [expr {[prop $name cx] - [prop $name xo] + $k*[prop $name pitch]}]
+}
+
+# last column of a parity (sources even, drains odd)
+proc last_column {name parity} {
+    set nf [prop $name nf]
+    if {$nf % 2 == $parity} { return $nf }
+    return [expr {$nf - 1}]
+}
+
+# gate bar centre, top or bottom
+proc gate_y {name side} {
+    set d [expr {[prop $name w]/2.0 + 0.22}]
+    if {$side eq "t"} { return [expr {[prop $name cy] + $d}] }
+    return [expr {[prop $name cy] - $d}]
+}
+
+# via1 on column k, over cy+y1 to cy+y2
+proc column_via {name k y1 y2} {
+    set x [column $name $k]
+    set cy [prop $name cy]
+    rect via1 [expr {$x-0.1}] [expr {$cy+$y1}] [expr {$x+0.1}] [expr {$cy+$y2}]
+}
+
+# metal2 strap with vias on every other column
+proc strap {name first y1 y2 x1 x2} {
+    set cy [prop $name cy]
+    rect m2 $x1 [expr {$cy+$y1}] $x2 [expr {$cy+$y2}]
+    for {set k $first} {$k <= [prop $name nf]} {incr k 2} {
+        column_via $name $k [expr {$y1+0.06}] [expr {$y2-0.06}]
+    }
+}
+
+# metal2 out of column k to x
+# It is only as tall as its via, so that it clears the gate pads of the 0.5 um wide dummies.
+proc breakout {name k y1 y2 xto} {
+    set x [column $name $k]
+    set cy [prop $name cy]
+    rect m2 [expr {min($x-0.15,$xto)}] [expr {$cy+$y1}] [expr {max($x+0.15,$xto)}] [expr {$cy+$y2}]
+    column_via $name $k $y1 $y2
+}
+
+# outer column to its guard ring
+proc tie {name k} {
+    set x [column $name $k]
+    set cy [prop $name cy]
+    set h [expr {[prop $name w]/2.0 - 0.07}]
+    if {$k == 0} {
+        set xr [expr {[prop $name cx] - [prop $name xo] - 0.45}]
+    } else {
+        set xr [expr {[prop $name cx] + [prop $name xo] + 0.45}]
+    }
+    rect m1 [expr {min($x,$xr)}] [expr {$cy-$h}] [expr {max($x,$xr)}] [expr {$cy+$h}]
+}
+
+# diode: column to the gate contact
+proc diode {name k side} {
+    set x [column $name $k]
+    set cy [prop $name cy]
+    set h [expr {[prop $name w]/2.0 - 0.07}]
+    if {$side eq "t"} {
+        rect m1 [expr {$x-0.13}] [expr {$cy+$h-0.1}] [expr {$x+0.13}] [gate_y $name t]
+    } else {
+        rect m1 [expr {$x-0.13}] [gate_y $name b] [expr {$x+0.13}] [expr {$cy-$h+0.1}]
+    }
+}
+
+# single finger with source and drain joined
+proc short {name} {
+    set cy [prop $name cy]
+    rect m1 [expr {[column $name 0]-0.13}] [expr {$cy-0.1}] [expr {[column $name 1]+0.13}] [expr {$cy+0.1}]
+}
+
+# gate bar filled to its full height
+# Between fingers the generator's bar is narrower, and a via2 landing there leaves notches.
+proc bar {name side {x1 ""} {x2 ""}} {
+    if {$x1 eq ""} { set x1 [column $name 0] }
+    if {$x2 eq ""} { set x2 [column $name [prop $name nf]] }
+    hwire m2 [gate_y $name $side] $x1 $x2 0.29
+}
+
+# via2 with its metal pads
+proc via2_pad {x y {hw 0.1} {hh 0.1} {grow 0.045}} {
+    via via2 m2 m3 [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}] $grow
+}
+
+# stack from metal3 to a bottom plate, or to a top plate on metal6
+# Its metal4 pad is the only metal4 in the block.
+proc stack {x y top} {
+    patch m3 $x $y 0.6 0.6
+    patch m4 $x $y 0.6 0.6
+    patch via3 $x $y 0.45 0.45
+    patch m5 $x $y 0.7 0.7
+    patch via4 $x $y 0.45 0.45
+    if {$top} {
+        patch m6 $x $y 0.7 0.7
+        patch via5 $x $y 0.31 0.31
+    }
+}
+
+# MIM unit by its lower left corner
+proc mim {name side x y} {
+    box 0 0 0 0
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w $side
+    dict set p l $side
+    dict set p doports 0
+    magic::gencell sg13g2::cap_cmim $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [fmt [expr {$x - $x1}]]um
+    move n [fmt [expr {$y - $y1}]]um
+    select clear
+}
+
+# outline
+set top_edge 75.0
+
+# capacitor arrays
+set band_bottom 44.65
+set band_top 47.25
+set xcp_cell [expr {[dict get $mim_side xcp] + 1.2}]
+set xcn_cell [expr {[dict get $mim_side xcn] + 1.2}]
+set xcp_columns {0.4 28.2}
+set xcn_columns {56.0 74.05}
+set i 0
+foreach yy [list [expr {$band_bottom - $xcp_cell}] $band_top] {
+    foreach xx $xcp_columns {
+        mim xcp$i [dict get $mim_side xcp] $xx $yy
+        incr i
+    }
+}
+set i 0
+foreach yy [list [expr {$band_bottom - $xcn_cell}] $band_top] {
+    foreach xx $xcn_columns {
+        mim xcn$i [dict get $mim_side xcn] $xx $yy
+        incr i
+    }
+}
+mim xcs [dict get $mim_side xcs] 65.3 0.4
+mim xgc [dict get $mim_side xgc] 18.6 0.4
+mim xlc [dict get $mim_side xlc] 38.2 0.4
+
+# output row, centred on the capacitor band
+set out_row [expr {($band_bottom + $band_top)/2.0}]
+mos xpout 27.0 $out_row
+mos xnout 68.3 $out_row
+mos xnrep [expr {[prop xnout cx] + [halfwidth xnout] + 2.24 + [halfwidth xnrep]}] $out_row
+
+# replica and refresh row above
+# xpref and xprep wells overlap by 0.6, so the two vdd wells merge.
+mos xprep [expr {14.0 + 1.28 + [halfwidth xprep]}] 60.7
+mos xpref [expr {[prop xprep cx] - [prop xprep xo] - 1.28 + 0.6 - 1.28 - [halfwidth xpref]}] 62.7
+mos xrp 44.5 56.5
+mos xrp_dummy 47.34 56.5
+mos xrn_dummy 59.5 55.5
+mos xrn 62.42 55.5
+mos xnref 81.5 60.55
+
+# clamp row pair, lower left
+mos xch 7.0 29.0
+mos xfl 23.0 30.0
+mos xfs 35.79 33.0
+mos xgs 40.13 33.0
+mos xcl 3.0 11.0
+mos xgb 7.5 11.0
+mos xga 11.5 14.0
+mos xgk 15.5 11.0
+
+# servo and bias, lower right
+mos xsa 74.0 30.0
+mos xsb 77.34 30.0
+mos xtail 83.78 33.0
+mos xpb 88.12 33.0
+mos xla 74.5 15.0
+mos xlb 79.12 15.0
+mos xsink 84.0 15.0
+mos xnb 88.5 15.0
+
+# output devices, drains in the upper half
+tie xpout 0
+tie xpout [last_column xpout 0]
+strap xpout 0 -4.8 -0.25 [expr {[column xpout 0]-0.15}] [expr {[column xpout [last_column xpout 0]]+0.15}]
+strap xpout 1 0.25 4.8 [expr {[column xpout 1]-0.15}] [expr {[column xnout [last_column xnout 1]]+0.15}]
+strap xnout 0 -4.8 -0.25 [expr {[column xnout 0]-0.15}] [expr {[column xnout [last_column xnout 0]]+0.15}]
+strap xnout 1 0.25 4.8 [expr {[column xnout 1]-0.15}] [expr {[column xnout 1]+0.15}]
+
+# vddo, out and vsso trunks
+set vddo_pin {2.5 12.5}
+set out_pin {53.2 57.2}
+set vsso_pin {67.0 77.0}
+rect m3 [lindex $vddo_pin 0] [expr {$out_row-4.8}] [lindex $vddo_pin 1] $top_edge
+via2 [expr {[lindex $vddo_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vddo_pin 1]-0.1}] [expr {$out_row-0.4}]
+rect m3 [lindex $out_pin 0] [expr {$out_row+0.25}] [lindex $out_pin 1] $top_edge
+via2 [expr {[lindex $out_pin 0]+0.1}] [expr {$out_row+0.4}] [expr {[lindex $out_pin 1]-0.1}] [expr {$out_row+4.65}]
+rect m3 [lindex $vsso_pin 0] [expr {$out_row-4.8}] [lindex $vsso_pin 1] $top_edge
+via2 [expr {[lindex $vsso_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vsso_pin 1]-0.1}] [expr {$out_row-0.4}]
+
+# gp and gn: stacks in the capacitor band, to both gate bars
+set gp_x [expr {[lindex $xcp_columns 1] + $xcp_cell/2.0}]
+set gn_x [expr {[lindex $xcn_columns 0] + $xcn_cell/2.0}]
+foreach {x dev} [list $gp_x xpout $gn_x xnout] {
+    bar $dev t
+    bar $dev b
+    vwire m3 $x [expr {[gate_y $dev b]-0.3}] [expr {[gate_y $dev t]+0.3}] 0.6
+    via2_pad $x [gate_y $dev b] 0.2
+    via2_pad $x [gate_y $dev t] 0.2
+    stack $x $out_row 1
+}
+
+# top plates strapped across the column gap and the band
+foreach {x0 x1 c y0} [list [lindex $xcp_columns 0] [lindex $xcp_columns 1] $xcp_cell [expr {$band_bottom-$xcp_cell}] \
+                          [lindex $xcn_columns 0] [lindex $xcn_columns 1] $xcn_cell [expr {$band_bottom-$xcn_cell}]] {
+    foreach yy [list [expr {$y0 + $c/2.0}] [expr {$band_top + $c/2.0}]] {
+        hwire m6 $yy [expr {$x1-2.2}] [expr {$x1+1.6}] 1.64
+    }
+}
+foreach x [list $gp_x $gn_x] {
+    vwire m6 $x [expr {$band_bottom-2.8}] [expr {$band_top+2.8}] 1.64
+}
+
+# bottom plates on y, both arrays joined
+foreach {x0 x1 c} [list [lindex $xcp_columns 0] [lindex $xcp_columns 1] $xcp_cell [lindex $xcn_columns 0] [lindex $xcn_columns 1] $xcn_cell] {
+    set gx [expr {$x0 + $c}]
+    rect m5 $gx [expr {$band_bottom-$c}] $x1 $band_bottom
+    rect m5 $gx $band_top $x1 [expr {$band_top+$c}]
+}
+rect m5 0 $band_bottom [expr {[lindex $xcp_columns 0]+1.5}] $band_top
+rect m5 [expr {[lindex $xcp_columns 1]+$xcp_cell-1.5}] $band_bottom [expr {[lindex $xcn_columns 0]+1.5}] $band_top
+rect m5 [expr {[lindex $xcp_columns 1]+$xcp_cell}] [expr {$band_bottom-$xcn_cell}] [lindex $xcn_columns 0] $band_bottom
+rect m5 [expr {[lindex $xcp_columns 1]+$xcp_cell}] $band_top [lindex $xcn_columns 0] [expr {$band_top+$xcn_cell}]
+rect m5 [expr {[lindex $xcn_columns 1]+$xcn_cell-1.5}] $band_bottom [expr {[lindex $xcn_columns 1]+$xcn_cell}] $band_top
+
+# PMOS replica, drains in the upper half
+tie xprep 0
+if {[last_column xprep 0] == [prop xprep nf]} { tie xprep [prop xprep nf] }
+strap xprep 0 -4.8 -0.25 [expr {[column xprep 0]-0.15}] [expr {[column xprep [last_column xprep 0]]+0.15}]
+strap xprep 1 0.25 4.8 [expr {[column xprep 1]-0.15}] [expr {[column xprep [last_column xprep 1]]+0.15}]
+
+# vbp diode
+tie xpref 0
+tie xpref [prop xpref nf]
+for {set k 1} {$k < [prop xpref nf]} {incr k 2} { diode xpref $k b }
+strap xpref 0 0.3 [expr {[prop xpref w]/2.0-0.3}] [expr {[column xpref 0]-0.15}] [expr {[column xpref [prop xpref nf]]+0.15}]
+
+# vbp along the lower gate bars, to the PMOS switch
+set vbp_bus [gate_y xprep b]
+hwire m2 $vbp_bus [column xpref 0] 42.5 0.29
+breakout xrp 0 -0.1 0.1 42.1
+rect m2 42.1 [expr {$vbp_bus-0.145}] 42.5 [expr {[prop xrp cy]+0.1}]
+
+# PMOS refresh switch and dummy on gp
+breakout xrp 1 -0.1 0.1 [column xrp_dummy 0]
+breakout xrp_dummy 0 -0.1 0.1 [column xrp 1]
+short xrp_dummy
+rect m2 45.72 [expr {[gate_y xpout t]-0.145}] 46.12 [expr {[prop xrp cy]+0.1}]
+
+# NMOS refresh switch and dummy on gn
+breakout xrn_dummy 1 -0.1 0.1 [column xrn 0]
+breakout xrn 0 -0.1 0.1 [column xrn_dummy 1]
+short xrn_dummy
+rect m2 60.76 [expr {[gate_y xnout t]-0.145}] 61.16 [expr {[prop xrn cy]+0.1}]
+
+# rf and rfb lines
+set rfb_line 59.5
+set rf_line 60.3
+foreach {dev line} {xrp rfb xrp_dummy rf xrn_dummy rfb xrn rf} {
+    set x [prop $dev cx]
+    set yl [set ${line}_line]
+    via2_pad $x [gate_y $dev t]
+    vwire m3 $x [expr {[gate_y $dev t]-0.15}] [expr {$yl+0.15}] 0.4
+    via2_pad $x $yl
+}
+hwire m2 $rfb_line [expr {[prop xrp cx]-0.2}] [expr {[prop xrn_dummy cx]+0.2}] 0.2
+hwire m2 $rf_line [expr {[prop xrp_dummy cx]-0.2}] [expr {[prop xrn cx]+0.2}] 0.2
+set rfb_pin {43.5 45.5}
+set rf_pin {47.1 49.1}
+vwire m3 [prop xrp cx] $rfb_line $top_edge 0.4
+vwire m3 [prop xrp_dummy cx] $rf_line $top_edge 0.4
+
+# NMOS replica, drains in the upper half
+tie xnrep 0
+if {[last_column xnrep 0] == [prop xnrep nf]} { tie xnrep [prop xnrep nf] }
+strap xnrep 0 -4.8 -0.25 [expr {[column xnrep 0]-0.15}] [expr {[column xnrep [last_column xnrep 0]]+0.15}]
+strap xnrep 1 0.25 4.8 [expr {[column xnrep 1]-0.15}] [expr {[column xnrep [last_column xnrep 1]]+0.15}]
+
+# vbn diode, replica gate and NMOS switch
+tie xnref 0
+tie xnref [prop xnref nf]
+diode xnref 1 b
+breakout xrn 1 -0.1 0.1 79.5
+rect m2 79.1 [expr {[gate_y xnref b]-0.145}] 79.5 [expr {[prop xrn cy]+0.1}]
+hwire m2 [gate_y xnref b] 79.1 [column xnref 0] 0.29
+rect m2 80.9 [expr {[gate_y xnrep t]-0.145}] 81.3 [expr {[gate_y xnref b]+0.145}]
+bar xnref t
+bar xnref b
+bar xnrep t
+bar xnrep b
+via2_pad [prop xnref cx] [gate_y xnref t]
+set vbn_pin {80.5 82.5}
+vwire m3 [prop xnref cx] [expr {[gate_y xnref t]-0.15}] $top_edge 0.4
+
+# mid: replica drains, joined over the top
+set mid_line 72.5
+set mid_x1 [expr {[column xprep [last_column xprep 1]] - 1.5}]
+set mid_x2 [expr {[column xnrep [last_column xnrep 1]] - 0.2}]
+vwire m3 $mid_x1 [expr {[prop xprep cy]+0.3}] [expr {$mid_line+0.3}] 0.6
+via2 [expr {$mid_x1-0.2}] [expr {[prop xprep cy]+0.4}] [expr {$mid_x1+0.2}] [expr {[prop xprep cy]+4.65}]
+via2_pad $mid_x1 $mid_line 0.2 0.2
+hwire m2 $mid_line [expr {$mid_x1-0.3}] [expr {$mid_x2+0.3}] 0.6
+via2_pad $mid_x2 $mid_line 0.2 0.2
+vwire m3 $mid_x2 [expr {$mid_line+0.3}] [expr {$out_row+0.3}] 0.6
+via2 [expr {$mid_x2-0.2}] [expr {$out_row+0.4}] [expr {$mid_x2+0.2}] [expr {$out_row+4.65}]
+
+# upper-row guard rings joined on metal1
+rect m1 [expr {[prop xpref cx]+[prop xpref xo]+0.5}] 56.0 [expr {[prop xprep cx]-[prop xprep xo]-0.5}] 66.0
+rect m1 [expr {[prop xprep cx]+[prop xprep xo]+0.5}] 56.9 [expr {[prop xrp cx]-[prop xrp xo]-0.5}] 57.4
+rect m1 [expr {[prop xrp cx]+[prop xrp xo]+0.5}] 55.6 [expr {[prop xrp_dummy cx]-[prop xrp_dummy xo]-0.5}] 56.0
+rect m1 [expr {[prop xrn_dummy cx]+[prop xrn_dummy xo]+0.5}] 56.0 [expr {[prop xrn cx]-[prop xrn xo]-0.5}] 56.3
+rect m1 58.6 [expr {[prop xnout cy]+5.6}] 59.0 [expr {[prop xrn_dummy cy]-[prop xrn_dummy w]/2.0-0.55}]
+rect m1 [expr {[prop xnout cx]+[prop xnout xo]+0.5}] 45.0 [expr {[prop xnrep cx]-[prop xnrep xo]-0.5}] 47.0
+rect m1 82.0 [expr {[prop xnrep cy]+5.6}] 82.8 [expr {[prop xnref cy]-[prop xnref w]/2.0-0.55}]
+
+# y: clamp sources, xch well, bottom plates
+set y_column 2.0
+tie xch 0
+tie xch [prop xch nf]
+strap xch 0 [expr {-[prop xch w]/2.0+0.2}] -0.25 [expr {$y_column-0.4}] [expr {[column xch [prop xch nf]]+0.15}]
+strap xcl 0 -4.8 -0.25 [expr {$y_column-0.4}] [expr {[column xcl 2]+0.15}]
+vwire m3 $y_column 0 [expr {[prop xch cy]-2.0}] 0.6
+via2_pad $y_column [expr {[prop xch cy]-3.5}] 0.2 0.2 0.06
+via2_pad $y_column [expr {[prop xcl cy]-2.5}] 0.2 0.2 0.06
+stack $y_column 15.6 0
+rect m5 [expr {$y_column-0.7}] 15.6 [expr {$y_column+0.7}] [expr {$band_bottom-$xcp_cell+0.3}]
+
+# vss: clamp drains and the clamp NMOS rings
+set vss_column 5.25
+strap xch 1 0.25 [expr {[prop xch w]/2.0-0.2}] [expr {[column xch 1]-0.15}] [expr {[column xch [expr {[prop xch nf]-1}]]+0.15}]
+strap xfl 1 0.25 4.8 [expr {[column xfl 1]-0.15}] [expr {[column xfl [expr {[prop xfl nf]-1}]]+0.15}]
+rect m2 [column xch 1] [expr {[prop xfl cy]+0.25}] [column xfl 1] [expr {[prop xfl cy]+4.8}]
+vwire m3 $vss_column 0.6 [expr {[prop xfl cy]+3.0}] 0.6
+via2_pad $vss_column [expr {[prop xfl cy]+2.5}] 0.2 0.2 0.06
+rect m1 [expr {[prop xcl cx]+[prop xcl xo]+0.5}] 9.4 [expr {[prop xgb cx]-[prop xgb xo]-0.5}] 10.6
+via via1 m1 m2 [expr {$vss_column-0.2}] 9.6 [expr {$vss_column+0.2}] 10.4 0.06
+via2_pad $vss_column 10.0 0.2 0.3 0.06
+rect m1 [expr {[prop xgb cx]+[prop xgb xo]+0.5}] 12.9 [expr {[prop xga cx]-[prop xga xo]-0.5}] 13.3
+rect m1 [expr {[prop xga cx]+[prop xga xo]+0.5}] 13.0 [expr {[prop xgk cx]-[prop xgk xo]-0.5}] 13.4
+tie xgk 0
+strap xgk 0 0.25 3.3 [expr {[column xgk 0]-0.15}] [expr {[column xgk 2]+0.15}]
+
+# gh
+diode xgb 1 t
+bar xgb t
+bar xch b
+rect m2 7.3 [gate_y xgb t] 7.7 [gate_y xch b]
+set gh_track 18.6
+set gh_column 36.5
+hwire m2 $gh_track 7.3 [expr {$gh_column+0.2}] 0.4
+vwire m3 $gh_column 11.4 [expr {[prop xgs cy]+0.2}] 0.4
+via2_pad $gh_column $gh_track 0.1 0.1 0.1
+breakout xgs 0 -0.1 0.1 [expr {$gh_column-0.2}]
+via2_pad $gh_column [prop xgs cy] 0.1 0.1 0.0
+stack $gh_column 12.0 1
+
+# ghs
+strap xgb 0 -4.8 -0.25 [expr {[column xgb 0]-0.15}] [expr {[column xgb 2]+0.15}]
+strap xgk 1 -3.3 -0.25 [expr {[column xgb 2]}] [expr {[column xgk 3]+0.15}]
+breakout xga 1 -0.1 0.1 12.9
+rect m2 12.5 [expr {[prop xgk cy]-0.5}] 12.9 [expr {[prop xga cy]+0.1}]
+
+# gl
+set gl_track 4.5
+set gl_column 32.5
+bar xcl b
+rect m2 2.8 [expr {$gl_track-0.2}] 3.2 [gate_y xcl b]
+hwire m2 $gl_track 2.8 [expr {$gh_column+0.2}] 0.4
+via2_pad $gh_column $gl_track 0.1 0.1 0.1
+stack $gh_column $gl_track 1
+tie xfl 0
+tie xfl [prop xfl nf]
+strap xfl 0 -4.8 -0.25 [expr {[column xfl 0]-0.15}] 33.8
+vwire m3 $gl_column [expr {$gl_track-0.2}] [expr {[prop xfl cy]-2.3}] 0.4
+via2_pad $gl_column $gl_track 0.1 0.1 0.1
+via2_pad $gl_column [expr {[prop xfl cy]-2.5}] 0.1 0.2 0.06
+breakout xfs 0 -0.1 0.1 33.4
+rect m2 33.4 [expr {[prop xfl cy]-1.0}] 33.8 [expr {[prop xfs cy]+0.1}]
+
+# vdd: track under the output row, trunk to the top
+set vdd_track 38.9
+set vdd_pin {14.1 16.1}
+set vdd_drop 10.2
+column_via xcl 1 [expr {[prop xga cy]-[prop xcl cy]-0.1}] [expr {[prop xga cy]-[prop xcl cy]+0.1}]
+hwire m2 [prop xga cy] [expr {[column xcl 1]-0.15}] [expr {$vdd_drop+0.2}] 0.4
+breakout xga 0 -0.1 0.1 $vdd_drop
+vwire m3 $vdd_drop [prop xga cy] $vdd_track 0.4
+via2_pad $vdd_drop [prop xga cy] 0.1 0.1 0.1
+via2_pad $vdd_drop $vdd_track 0.1 0.1 0.1
+tie xfs 1
+tie xgs 1
+rect m1 [expr {[prop xfs cx]+[prop xfs xo]+0.5}] 32.0 [expr {[prop xgs cx]-[prop xgs xo]-0.5}] 32.4
+rect m1 34.8 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.55}] 35.4 [expr {[prop xfs cy]+[prop xfs w]/2.0+1.2}]
+via via1 m1 m2 34.9 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.8}] 35.3 [expr {[prop xfs cy]+[prop xfs w]/2.0+1.0}] 0.06
+rect m2 34.84 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.74}] 35.36 $vdd_track
+hwire m2 $vdd_track [expr {$vdd_drop-0.2}] 81.8 0.4
+vwire m3 [expr {[lindex $vdd_pin 0]+0.5}] $vdd_track $top_edge 1.0
+rect m3 [lindex $vdd_pin 0] [expr {$out_row+6.5}] [lindex $vdd_pin 1] $top_edge
+via2_pad [expr {[lindex $vdd_pin 0]+0.5}] $vdd_track 0.3 0.1 0.1
+rect m1 [expr {[prop xpref cx]+[prop xpref xo]+0.5}] 56.0 [expr {[prop xprep cx]-[prop xprep xo]-0.5}] 66.0
+via via1 m1 m2 14.2 63.0 14.4 65.0 0.06
+via via2 m2 m3 14.2 63.0 14.4 65.0 0.06
+
+# r
+set r_column 11.5
+bar xfl b
+vwire m3 $r_column 0 22.0 0.4
+hwire m3 22.0 $r_column 17.0 0.4
+vwire m3 17.0 22.0 [gate_y xfl b] 0.4
+via2_pad $r_column [gate_y xga b]
+via2_pad 17.0 [gate_y xfl b]
+
+# vbn down to the bias sink and the clamp sink
+set vbn_track 20.0
+set vbn_drop 84.0
+via2_pad $vbn_drop [gate_y xnrep b] 0.2
+vwire m3 $vbn_drop [expr {$vbn_track-0.2}] [expr {[gate_y xnrep b]+0.2}] 0.4
+via2_pad $vbn_drop $vbn_track 0.1 0.1 0.1
+hwire m2 $vbn_track 16.3 [expr {[prop xnb cx]+0.2}] 0.4
+rect m2 [expr {[prop xnb cx]-0.2}] [gate_y xnb t] [expr {[prop xnb cx]+0.2}] $vbn_track
+via2_pad 16.5 $vbn_track 0.1 0.1 0.1
+bar xgk t
+vwire m3 16.5 [gate_y xgk t] [expr {$vbn_track+0.2}] 0.4
+via2_pad 16.5 [gate_y xgk t]
+
+# stail: input pair sources and well, tail drain
+tie xsa 1
+tie xsb 0
+rect m1 [expr {[prop xsa cx]+[prop xsa xo]+0.5}] 26.0 [expr {[prop xsb cx]-[prop xsb xo]-0.5}] 27.0
+rect m1 78.62 32.7 79.4 33.3
+breakout xtail 0 -0.1 0.1 78.9
+rect via1 78.95 32.9 79.15 33.1
+
+# sa: mirror diode and gates
+set sa_line [gate_y xla b]
+breakout xsa 0 -0.1 0.1 72.0
+via2_pad 72.2 [prop xsa cy] 0.1 0.1 0.1
+vwire m3 72.2 $sa_line [prop xsa cy] 0.4
+via2_pad 72.2 $sa_line
+diode xla 1 b
+hwire m2 $sa_line 72.0 [column xlb 1] 0.29
+tie xla 0
+tie xlb 1
+
+# servo: amplifier output, sink gate, loop capacitor
+set servo_line 19.0
+set servo_column 63.5
+breakout xsb 1 -0.1 0.1 80.0
+via2_pad 79.8 [prop xsb cy] 0.1 0.1 0.1
+vwire m3 79.8 $servo_line [prop xsb cy] 0.4
+via2_pad 79.8 $servo_line
+breakout xlb 0 -0.1 0.1 76.8
+rect m2 76.8 [expr {[prop xlb cy]-0.1}] 77.2 $servo_line
+hwire m2 $servo_line [expr {$servo_column-0.2}] [expr {[prop xsink cx]+0.2}] 0.4
+rect m2 [expr {[prop xsink cx]-0.2}] [gate_y xsink t] [expr {[prop xsink cx]+0.2}] $servo_line
+via2_pad $servo_column $servo_line 0.1 0.1 0.1
+vwire m3 $servo_column 13.5 $servo_line 0.4
+stack $servo_column 13.5 1
+
+# vcom
+set vcom_column 74.0
+via2_pad $vcom_column [gate_y xsa b]
+vwire m3 $vcom_column 0 [gate_y xsa b] 0.4
+
+# mid to the servo input
+set mid_track 38.0
+via2_pad $mid_x2 $mid_track 0.2 0.2
+vwire m3 $mid_x2 [expr {$mid_track-0.3}] [expr {$out_row+0.5}] 0.6
+hwire m2 $mid_track [expr {[prop xsb cx]-0.2}] [expr {$mid_x2+0.3}] 0.4
+rect m2 [expr {[prop xsb cx]-0.2}] [gate_y xsb t] [expr {[prop xsb cx]+0.2}] $mid_track
+
+# vbp to the sink
+set vbp_drop1 40.0
+set vbp_drop2 70.5
+set vbp_line 12.0
+vwire m3 $vbp_drop1 $mid_track $vbp_bus 0.4
+via2_pad $vbp_drop1 $vbp_bus
+via2_pad $vbp_drop1 $mid_track 0.1 0.1 0.1
+hwire m2 $mid_track [expr {$vbp_drop1-0.2}] [expr {$vbp_drop2+0.2}] 0.4
+via2_pad $vbp_drop2 $mid_track 0.1 0.1 0.1
+vwire m3 $vbp_drop2 $vbp_line $mid_track 0.4
+via2_pad $vbp_drop2 $vbp_line 0.1 0.1 0.1
+breakout xsink 0 -0.1 0.1 81.6
+rect m2 81.4 $vbp_line 81.8 [expr {[prop xsink cy]+0.1}]
+hwire m2 $vbp_line [expr {$vbp_drop2-0.2}] 81.8 0.4
+tie xsink 1
+
+# pbias
+diode xpb 0 b
+tie xtail 1
+tie xpb 1
+rect m1 [expr {[prop xtail cx]+[prop xtail xo]+0.5}] 32.4 [expr {[prop xpb cx]-[prop xpb xo]-0.5}] 32.8
+hwire m2 [gate_y xpb b] [column xfs 0] [column xpb 1] 0.29
+breakout xnb 0 -0.1 0.1 86.7
+via2_pad 86.9 [prop xnb cy] 0.1 0.1 0.1
+vwire m3 86.9 [prop xnb cy] [gate_y xpb b] 0.4
+via2_pad 86.9 [gate_y xpb b]
+tie xnb 1
+
+# vdd to the tail and the bias diode
+rect m1 81.3 33.5 [expr {[prop xtail cx]-[prop xtail xo]-0.5}] 34.3
+via via1 m1 m2 81.5 33.7 81.7 34.1 0.06
+via2_pad 81.6 33.9 0.1 0.2 0.06
+vwire m3 81.6 33.7 $vdd_track 0.4
+via2_pad 81.6 $vdd_track 0.1 0.1 0.1
+
+# servo NMOS rings, vss trunk on the right
+set vss_trunk {90.8 91.8}
+rect m1 [expr {[prop xla cx]+[prop xla xo]+0.5}] 15.8 [expr {[prop xlb cx]-[prop xlb xo]-0.5}] 16.2
+rect m1 [expr {[prop xlb cx]+[prop xlb xo]+0.5}] 16.0 [expr {[prop xsink cx]-[prop xsink xo]-0.5}] 16.4
+rect m1 [expr {[prop xsink cx]+[prop xsink xo]+0.5}] 16.5 [expr {[prop xnb cx]-[prop xnb xo]-0.5}] 16.9
+rect m1 [expr {[prop xnb cx]+[prop xnb xo]+0.5}] 15.4 91.2 16.6
+via via1 m1 m2 90.9 15.6 91.1 16.4 0.06
+via via2 m2 m3 90.9 15.6 91.1 16.4 0.06
+rect m2 [expr {[column xnrep 0]-0.15}] [expr {$out_row-4.8}] [lindex $vss_trunk 1] [expr {$out_row-0.25}]
+via2 [expr {[lindex $vss_trunk 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vss_trunk 1]-0.1}] [expr {$out_row-0.4}]
+rect m3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] [expr {$out_row-0.4}]
+rect m3 87.8 0 [lindex $vss_trunk 1] 2.0
+
+# vss along the bottom, with the capacitor bottoms
+hwire m2 1.0 [expr {$vss_column-0.3}] [lindex $vss_trunk 1] 0.8
+via2_pad $vss_column 1.0 0.2 0.2 0.06
+via2_pad 91.3 1.0 0.2 0.2 0.06
+stack 58.5 1.1 0
+via2_pad 58.5 1.0 0.2 0.2 0.06
+rect m5 54.4 0.4 65.3 1.8
+rect m5 34.8 7.5 38.2 9.0
+
+# gh, gl and servo top plates
+hwire m6 12.0 [expr {$gh_column-3.3}] [expr {$gh_column+0.7}] 1.64
+hwire m6 $gl_track [expr {$gh_column-0.7}] [expr {$gh_column+3.3}] 1.64
+hwire m6 13.5 [expr {$servo_column-0.7}] [expr {$servo_column+3.5}] 1.64
+
+# pins in the subcircuit's port order, on metal3 at the top or bottom edge
+set pin [dict create \
+    y    [list [expr {$y_column-1.0}] 0 [expr {$y_column+1.0}] 2.0] \
+    out  [list {*}$out_pin] \
+    r    [list [expr {$r_column-1.0}] 0 [expr {$r_column+1.0}] 2.0] \
+    vcom [list [expr {$vcom_column-1.0}] 0 [expr {$vcom_column+1.0}] 2.0] \
+    rf   [list {*}$rf_pin] \
+    rfb  [list {*}$rfb_pin] \
+    vbn  [list {*}$vbn_pin] \
+    vdd  [list [lindex $vdd_pin 0] [expr {[lindex $vdd_pin 0]+4.0}]] \
+    vss  [list [expr {[lindex $vss_trunk 1]-4.0}] 0 [lindex $vss_trunk 1] 2.0] \
+    vddo [list {*}$vddo_pin] \
+    vsso [list {*}$vsso_pin]]
+foreach name [dict keys $pin] {
+    set p [dict get $pin $name]
+    if {[llength $p] == 2} {
+        dict set pin $name [list [lindex $p 0] [expr {$top_edge-2.0}] [lindex $p 1] $top_edge]
+    }
+}
+
+set i 1
+foreach name [dict keys $pin] {
+    lassign [dict get $pin $name] x1 y1 x2 y2
+    rect m3 $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c metal3
+    port make $i
+    incr i
+}
+
+select top cell
+lassign [box values] llx lly urx ury
+set f [open build/layout/a2.pins w]
+puts $f "bbox [fmt $llx] [fmt $lly] [fmt $urx] [fmt $ury]"
+foreach name [dict keys $pin] {
+    lassign [dict get $pin $name] x1 y1 x2 y2
+    puts $f "$name [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]"
+}
+close $f
+
+# The .mag is saved flat, so that it does not depend on generator cells that are not on disk.
+set top [pwd]
+cd build/layout
+gds write a2.gds
+flatten a2_flat
+load a2_flat
+cellname rename a2 a2_drawn
+save a2
+cd $top
+quit -noprompt
