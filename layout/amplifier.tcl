@@ -46,11 +46,22 @@ proc place {block x0 y0} {
     read_pins $block $x0 $y0
 }
 
-# a pin dropped or lifted on metal4 to the horizontal track at y, width w
-proc stub {block name y {w ""}} {
+# A pin is extended by 2 um of metal3 out of its block and the via3 sits on that extension, so
+# no cut of ours lands on the via stacks that some blocks keep under their pins.
+proc landing {block name toward} {
     global pins
     lassign $pins($block,$name) x1 y1 x2 y2
-    via3 $x1 $y1 $x2 $y2
+    if {$toward < $y1} {
+        via3 $x1 [expr {$y1 - 2.0}] $x2 $y1
+        return [list $x1 [expr {$y1 - 2.0}] $x2 $y1]
+    }
+    via3 $x1 $y2 $x2 [expr {$y2 + 2.0}]
+    return [list $x1 $y2 $x2 [expr {$y2 + 2.0}]]
+}
+
+# a pin dropped or lifted on metal4 to the horizontal track at y
+proc stub {block name y} {
+    lassign [landing $block $name $y] x1 y1 x2 y2
     if {$y < $y1} {
         rect metal4 $x1 [expr {$y - 0.75}] $x2 $y2
     } else {
@@ -61,9 +72,7 @@ proc stub {block name y {w ""}} {
 
 # the pin brought to the outline on metal4 and labelled there as a port of the amplifier
 proc port_stub {block name y net index} {
-    global pins
-    lassign $pins($block,$name) x1 y1 x2 y2
-    via3 $x1 $y1 $x2 $y2
+    lassign [landing $block $name $y] x1 y1 x2 y2
     if {$y < $y1} {
         rect metal4 $x1 $y $x2 $y2
         box [um $x1] [um $y] [um $x2] [um [expr {$y + 1.0}]]
@@ -122,19 +131,19 @@ set gap_left(a2) [expr {$origin(a2) - $gap}]
 
 # channel tracks
 # Bottom channel below the row, top channel above the tallest block.
-set bottom(vss) -4.0
-set bottom(x) -8.5
-set bottom(r) -11.5
-set bottom(y) -14.5
-set bottom(boostn) -17.5
-set bottom(vdd) -20.5
-set bottom_edge -24.0
-set top(vdd) [expr {$height + 4.5}]
-set top(boostp) [expr {$height + 9.0}]
-set top(x) [expr {$height + 12.0}]
-set top(r) [expr {$height + 15.0}]
-set top(y) [expr {$height + 18.0}]
-set top_edge [expr {$height + 22.0}]
+set bottom(vss) -6.0
+set bottom(x) -10.5
+set bottom(r) -13.5
+set bottom(y) -16.5
+set bottom(boostn) -19.5
+set bottom(vdd) -22.5
+set bottom_edge -26.0
+set top(vdd) [expr {$height + 6.5}]
+set top(boostp) [expr {$height + 11.0}]
+set top(x) [expr {$height + 14.0}]
+set top(r) [expr {$height + 17.0}]
+set top(y) [expr {$height + 20.0}]
+set top_edge [expr {$height + 24.0}]
 
 # risers, two to a gap
 set riser(x) [riser [expr {$gap_left(a1) + 2.0}] 2.0 $bottom(x) $top(x)]
