@@ -25,14 +25,19 @@ proc via3 {x1 y1 x2 y2} {
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# pin rectangles of a placed block, read from the table its script wrote
-proc read_pins {block x0 y0} {
+# pin rectangles of a placed block, read from the table its script wrote; a flipped block has
+# its pins mirrored about its own height
+proc read_pins {block x0 y0 flip} {
     global pins size
     set file [open build/layout/$block.pins]
     foreach line [split [string trim [read $file]] "\n"] {
         lassign $line name x1 y1 x2 y2
         if {$name eq "bbox"} {
             set size($block) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+            set height $y2
+        } elseif {$flip} {
+            set pins($block,$name) [list [expr {$x0 + $x1}] [expr {$y0 + $height - $y2}] \
+                [expr {$x0 + $x2}] [expr {$y0 + $height - $y1}]]
         } else {
             set pins($block,$name) [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
         }
@@ -40,10 +45,13 @@ proc read_pins {block x0 y0} {
     close $file
 }
 
-proc place {block x0 y0} {
+proc place {block x0 y0 flip} {
     box [um $x0] [um $y0] [um $x0] [um $y0]
     getcell $block child 0 0 parent [um $x0] [um $y0]
-    read_pins $block $x0 $y0
+    if {$flip} {
+        upsidedown
+    }
+    read_pins $block $x0 $y0 $flip
 }
 
 # A pin is extended by 2 um of metal3 out of its block and the via3 sits on that extension, so
@@ -110,82 +118,83 @@ proc riser {x w y1 y2} {
 }
 
 # placement
-# One row on a common base line. The gaps between blocks carry the metal4 risers of the nets
-# that have pins on both edges (x, r, y and vdd), so no riser crosses a block.
+# One row on a common base line. A1 and the offset store are flipped so that Y, the loop's
+# dominant-pole node, joins A1, S_Y and A2 on one short track below the row. The gaps between
+# blocks carry the metal4 risers of the nets that have pins on both edges.
 set gap 9.0
 set x 0.0
-foreach block {boost a1 offset_store a2} {
+foreach {block flip} {boost 0 a1 1 offset_store 1 a2 0} {
     set file [open build/layout/$block.pins]
     lassign [lindex [split [string trim [read $file]] "\n"] 0] - bx1 by1 bx2 by2
     close $file
-    place $block $x 0.0
+    place $block $x 0.0 $flip
     set origin($block) $x
     set x [expr {$x + $bx2 + $gap}]
 }
-set right_edge [expr {$x - $gap}]
 set height 0.0
 foreach block {boost a1 offset_store a2} { set height [expr {max($height, [lindex $size($block) 1])}] }
-set gap_left(a1) [expr {$origin(a1) - $gap}]
-set gap_left(offset_store) [expr {$origin(offset_store) - $gap}]
-set gap_left(a2) [expr {$origin(a2) - $gap}]
+foreach block {a1 offset_store a2} { set gap_left($block) [expr {$origin($block) - $gap}] }
 
 # channel tracks
 # Bottom channel below the row, top channel above the tallest block.
-set bottom(vss) -6.0
-set bottom(x) -10.5
-set bottom(r) -13.5
-set bottom(y) -16.5
-set bottom(boostn) -19.5
-set bottom(vdd) -22.5
-set bottom_edge -26.0
+set bottom(y) -5.0
+set bottom(vss) -9.0
+set bottom(r) -13.0
+set bottom(vdd) -16.0
+set bottom(boostn) -19.0
+set bottom(boostp) -22.0
+set bottom_edge -25.5
 set top(vdd) [expr {$height + 6.5}]
-set top(boostp) [expr {$height + 11.0}]
-set top(x) [expr {$height + 14.0}]
-set top(r) [expr {$height + 17.0}]
-set top(y) [expr {$height + 20.0}]
-set top_edge [expr {$height + 24.0}]
+set top(vss) [expr {$height + 11.5}]
+set top(x) [expr {$height + 15.5}]
+set top(r) [expr {$height + 18.5}]
+set top(boostn) [expr {$height + 21.5}]
+set top(boostp) [expr {$height + 24.5}]
+set top_edge [expr {$height + 28.0}]
 
-# risers, two to a gap
-set riser(x) [riser [expr {$gap_left(a1) + 2.0}] 2.0 $bottom(x) $top(x)]
-set riser(r) [riser [expr {$gap_left(a1) + 5.5}] 2.0 $bottom(r) $top(r)]
-set riser(y) [riser [expr {$gap_left(offset_store) + 2.0}] 2.0 $bottom(y) $top(y)]
-set riser(vdd) [riser [expr {$gap_left(a2) + 2.0}] 4.0 $bottom(vdd) $top(vdd)]
+# risers
+set riser(boostn) [riser [expr {$gap_left(a1) + 1.5}] 2.0 $bottom(boostn) $top(boostn)]
+set riser(boostp) [riser [expr {$gap_left(a1) + 5.0}] 2.0 $bottom(boostp) $top(boostp)]
+set riser(r) [riser [expr {$gap_left(offset_store) + 1.5}] 2.0 $bottom(r) $top(r)]
+set riser(vdd) [riser [expr {$gap_left(offset_store) + 4.5}] 3.0 $bottom(vdd) $top(vdd)]
+set riser(vss) [riser [expr {$gap_left(a2) + 1.5}] 5.0 $bottom(vss) $top(vss)]
 
 # supplies
-track $bottom(vss) 5.0 [list [stub boost vss $bottom(vss)] [stub a1 vss $bottom(vss)] \
-    [stub offset_store vss $bottom(vss)] [stub a2 vss $bottom(vss)]]
-track $top(vdd) 5.0 [list [stub boost vdd $top(vdd)] [stub a1 vdd $top(vdd)] [stub a2 vdd $top(vdd)] $riser(vdd)]
-track $bottom(vdd) 2.0 [list [stub offset_store vdd $bottom(vdd)] $riser(vdd)]
+track $bottom(vss) 4.0 [list [stub boost vss $bottom(vss)] [stub a2 vss $bottom(vss)] $riser(vss)]
+track $top(vss) 4.0 [list [stub a1 vss $top(vss)] [stub offset_store vss $top(vss)] $riser(vss)]
+track $top(vdd) 4.0 [list [stub boost vdd $top(vdd)] [stub offset_store vdd $top(vdd)] \
+    [stub a2 vdd $top(vdd)] $riser(vdd)]
+track $bottom(vdd) 2.0 [list [stub a1 vdd $bottom(vdd)] $riser(vdd)]
 
-# inputs and the held node
-track $bottom(x) 1.5 [list [stub a1 inp $bottom(x)] $riser(x)]
-track $top(x) 1.5 [list [stub boost inp $top(x)] $riser(x)]
-track $bottom(r) 1.5 [list [stub a1 inn $bottom(r)] [stub a2 r $bottom(r)] $riser(r)]
-track $top(r) 1.5 [list [stub boost inn $top(r)] [stub offset_store r $top(r)] $riser(r)]
-track $bottom(y) 1.5 [list [stub a2 y $bottom(y)] $riser(y)]
-track $top(y) 1.5 [list [stub a1 out $top(y)] [stub offset_store y $top(y)] $riser(y)]
+# loop nodes
+track $bottom(y) 1.5 [list [stub a1 out $bottom(y)] [stub offset_store y $bottom(y)] [stub a2 y $bottom(y)]]
+track $top(x) 1.5 [list [stub a1 inp $top(x)] [stub boost inp $top(x)]]
+track $top(r) 1.5 [list [stub a1 inn $top(r)] [stub boost inn $top(r)] $riser(r)]
+track $bottom(r) 1.5 [list [stub offset_store r $bottom(r)] [stub a2 r $bottom(r)] $riser(r)]
 
 # boost drive
-track $bottom(boostn) 1.5 [list [stub boost boostn $bottom(boostn)] [stub a1 boostn $bottom(boostn)]]
-track $top(boostp) 1.5 [list [stub boost boostp $top(boostp)] [stub a1 boostp $top(boostp)]]
+track $top(boostn) 1.5 [list [stub a1 boostn $top(boostn)] $riser(boostn)]
+track $bottom(boostn) 1.5 [list [stub boost boostn $bottom(boostn)] $riser(boostn)]
+track $top(boostp) 1.5 [list [stub boost boostp $top(boostp)] $riser(boostp)]
+track $bottom(boostp) 1.5 [list [stub a1 boostp $bottom(boostp)] $riser(boostp)]
 
 # ports, in the schematic's order
-lassign $riser(x) x1 x2
-port_label x 1 $x1 [expr {$bottom(x) - 0.75}] $x2 [expr {$bottom(x) + 0.75}]
+lassign $pins(boost,inp) x1 y1 x2
+port_label x 1 $x1 [expr {$top(x) - 0.75}] $x2 [expr {$top(x) + 0.75}]
 port_stub a2 out $top_edge out 2
 port_stub a2 vcom $bottom_edge vcom 3
-port_stub offset_store sy $bottom_edge sy 4
-port_stub offset_store syb $bottom_edge syb 5
+port_stub offset_store sy $top_edge sy 4
+port_stub offset_store syb $top_edge syb 5
 port_stub a2 rf $top_edge rf 6
 port_stub a2 rfb $top_edge rfb 7
-port_stub a1 ibtail $bottom_edge ib1 8
-port_stub a1 ibcas $bottom_edge ib2 9
+port_stub a1 ibtail $top_edge ib1 8
+port_stub a1 ibcas $top_edge ib2 9
 port_stub boost ib $bottom_edge ib3 10
 port_stub a2 vbn $top_edge ib4 11
 lassign $pins(boost,vdd) x1
-port_label vdd 12 $x1 [expr {$top(vdd) - 2.5}] [expr {$x1 + 2.0}] [expr {$top(vdd) + 2.5}]
+port_label vdd 12 $x1 [expr {$top(vdd) - 2.0}] [expr {$x1 + 2.0}] [expr {$top(vdd) + 2.0}]
 lassign $pins(boost,vss) x1
-port_label vss 13 $x1 [expr {$bottom(vss) - 2.5}] [expr {$x1 + 2.0}] [expr {$bottom(vss) + 2.5}]
+port_label vss 13 $x1 [expr {$bottom(vss) - 2.0}] [expr {$x1 + 2.0}] [expr {$bottom(vss) + 2.0}]
 port_stub a2 vddo $top_edge vddo 14
 port_stub a2 vsso $top_edge vsso 15
 
