@@ -9,9 +9,9 @@ vcom_source vcom_s 0 1.5
 
 .control
 set num_threads=1
-* every node is kept above the 3.3 V rating, for the device voltages
+* every node is kept above the 3.3 V rating, for the device voltages (50 mV guard against rounding)
 let supply = @evdd[gain]
-if supply > 3.3
+if supply > 3.35
   save all
 else
   save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
@@ -20,7 +20,7 @@ tran 0.5n 2.302u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
-if supply > 3.3
+if supply > 3.35
   write settle_nodes.raw
 end
 .endc

@@ -1,4 +1,4 @@
-* constant-gm bias with four 5 uA PMOS current outputs
+* constant-gm bias with four PMOS current outputs, 5 uA each and 6.25 uA for A1
 
 .subckt bias ib1 ib2 ib3 ib4 vdd vss
 
@@ -34,8 +34,9 @@ xsn mid mid ncasc vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 
 * outputs
 * same size as the core mirror for a 1:1 copy, cascoded for about 20 Gohm
-xo1 o1 pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xo1c ib1 pcasc o1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ib1 is 5:4 of the core, 6.25 uA, so A1 keeps a 16 MHz crossover with its drawn wiring at ss_cold
+xo1 o1 pgate vdd vdd sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xo1c ib1 pcasc o1 vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xo2 o2 pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xo2c ib2 pcasc o2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xo3 o3 pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
