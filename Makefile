@@ -52,7 +52,7 @@ plots: rtl codes layout
 crossings: rtl codes layout
 	mkdir -p build
 	signoff sim crossings/crossings.toml settle loop function startup shifter dc --corner $(CROSSINGS) \
-		--samples 1 --out build/crossings > build/crossings.log 2>&1; \
+		--samples 2 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; echo "signoff sim exit status $$status"
 	$(PYTHON) crossings/report.py build/crossings.log doc/crossings.rst
 

@@ -122,6 +122,47 @@ Level shifter kick at ff_hot
    shifter flipping at VDDC 0.95 V in the slow and cold crossing, so the plain form is kept. The
    kick stays open and is listed with the device voltages.
 
+Amplifier layout
+----------------
+
+The amplifier is drawn by layout/amplifier.tcl, which reads the GDS of four blocks, each drawn by
+its own script from the kit's generators (layout/a1.tcl, boost.tcl, offset_store.tcl, a2.tcl),
+places them in one row and wires them in a channel below and a channel above the row. Each block
+passes DRC and LVS on its own, and the amplifier passes both whole
+(``signoff run signoff/amplifier.toml``).
+
+Via3 on a block's own via stack
+   The first top placed its via3 on the whole pin of each block. The offset store keeps a via
+   stack from its capacitor under its r pin, and the two sets of cuts merged into odd shapes that
+   failed V3.a, V3.b1 and M4.c1. Each pin now gets a 2 um metal3 landing outside its block, and
+   the via3 sits on the landing.
+
+Crossover with the drawn wiring
+   With the first top, the loop bench at ss_cold read a crossover of 15.7 MHz at code 960 on the
+   extracted amplifier, against 17.4 MHz on the schematic and the 16 MHz floor. Extraction put
+   204 fF of wiring on Y, 139 fF on A2's PMOS gate (83 fF of it to VDDO under the gate strap and
+   28 fF to OUT) and 65 fF on the NMOS gate. Y ran through both channels and a riser, about
+   320 um of wire. A1 and the offset store are now flipped, so that A1's output, S_Y and A2's
+   input meet on one short track below the row. Y fell to 179 fF and the crossover rose to
+   16.05 MHz, still without margin, because most of Y's load is inside the blocks (59 fF to VSS,
+   mostly under the level-shift capacitors' bottom plates). A1's bias then went from 5 uA to
+   6.25 uA, which scales its tail and folding currents by 5:4 and gives 18.9 MHz with 72 degrees
+   (``signoff sim signoff/video.toml loop settle --corner ss_cold``, extracted amplifier).
+
+Faults of the reset order
+   The planned slip, S_X freed together with S1, is not caught by the function bench. The worst
+   column reads 0.31 mV (tt), 0.28 mV (ss_cold) and 0.42 mV (ff_hot), because the drop across S1
+   that Cfb keeps is only the imbalance current times 40 ohm. The nearest slips of the channel's
+   switch order were tried on the function bench, all on the schematic amplifier with the dummies
+   on R: S1 freed with the refresh, two clocks early (3.27 mV tt, 2.05 mV ss_cold, 4.08 mV
+   ff_hot); S_Y freed with S1 (1.03 mV tt, 1.48 mV ff_hot); S_Y and S1 exchanged (1.62 mV tt,
+   2.24 mV ff_hot). The refresh in antiphase leaves A2's gates without a DC path and the operating
+   point fails, which is no catch. Every switch slip stays inside the 5 mV limit, because each
+   switch carries little charge or current by the time it opens. The slip that the function bench
+   catches is in the sequencer: the forced mid-scale code released with the refresh, so the bottom
+   plates take the input code while S_X still holds X (1217 mV at tt). Both stay as planted
+   faults, the first as a listed miss.
+
 Channel and testbenches
 -----------------------
 
