@@ -27,7 +27,7 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
-build/layout/amplifier.gds: build/layout/a1.gds build/layout/boost.gds build/layout/a2.gds
+build/layout/amplifier.gds: build/layout/a1.gds build/layout/boost.gds build/layout/a2.gds build/layout/offset_store.gds
 
 codes: benches/channel_bench.py
 	$(PYTHON) benches/channel_bench.py
