@@ -1,4 +1,4 @@
-* constant-gm bias with four PMOS current outputs, 5 uA each and 6.25 uA for A1
+* constant-gm bias with four PMOS current outputs, 5 uA each and 7 uA for A1
 
 .subckt bias ib1 ib2 ib3 ib4 vdd vss
 
@@ -34,9 +34,10 @@ xsn mid mid ncasc vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 
 * outputs
 * same size as the core mirror for a 1:1 copy, cascoded for about 20 Gohm
-* ib1 is 5:4 of the core, 6.25 uA, so A1 keeps a 16 MHz crossover with its drawn wiring at ss_cold
-xo1 o1 pgate vdd vdd sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xo1c ib1 pcasc o1 vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* ib1 is 7:5 of the core, 7 uA, so A1 keeps a 16 MHz crossover with its drawn wiring when fast
+* MOS meet slow passives (gm falls as 1/R and the load rises with C)
+xo1 o1 pgate vdd vdd sg13_hv_pmos w=5.6u l=2u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+xo1c ib1 pcasc o1 vdd sg13_hv_pmos w=5.6u l=1u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
 xo2 o2 pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xo2c ib2 pcasc o2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xo3 o3 pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -35,3 +35,10 @@ def test_render_keeps_failures_and_every_crossing():
 def test_output_without_figures_fails():
     with pytest.raises(SystemExit):
         report.render(*report.parse("SIGNOFF ERROR: nothing ran\n"))
+
+
+def test_views_come_from_the_run():
+    assert report.schematics(OUTPUT) == ["mdac"]
+    text = report.render(*report.parse(OUTPUT), schematic=report.schematics(OUTPUT))
+    assert "as schematics: mdac." in text
+    assert "did not print" in report.render(*report.parse(OUTPUT))

@@ -71,32 +71,56 @@ Two commands do everything:
 | `make` | builds the sequencer for co-simulation and runs the channel over one 52 us line at typical, printing its figures |
 | `make check` | runs the tests of the measurement code and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make plots` redraws the reset waveform in `doc/plots/reset.png` from the function bench.
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the amplifier in Magic from the kit's device generators: each sub-block by its own script in `layout/`, then the top that places and wires them, into `build/layout/amplifier.gds` |
+| `make plots` | redraws the reset waveform in `doc/plots/reset.png` from the function bench, and the layout picture in `doc/plots/amplifier_layout.png` from the built GDS |
+| `make crossings` | runs the settle, loop, function, startup, shifter and dc benches at the six crossings of the ranges in `crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the run, failures included |
 
 The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus co-simulation
 library (`ivlng`), Icarus Verilog, Python 3 with numpy (the CI script installs scipy, matplotlib
-and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, Magic (for the layout) with KLayout's Python module (for
+the layout picture only), and `signoff`, the sign-off command that judges
 the benches against the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 A last line of SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its
 reason.
 
-## Layout
+## The drawn amplifier
+
+![The amplifier's layout](doc/plots/amplifier_layout.png)
+
+The amplifier is drawn in Magic from the kit's device generators, one row from left to right:
+As1 (the slew boost), A1 (flipped, with its common-centroid input pair and a guard ring), the
+offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with their
+replicas beside them, the level-shift capacitors next to their gate nodes, in a guard ring).
+The blocks are wired in one channel below the row and one above it, and the ports are labelled
+on metal in the schematic's order. It covers about 35000 um2. `signoff run signoff/amplifier.toml`
+checks DRC and LVS, extracts its capacitance and runs the loop bench on the amplifier alone.
+`make plots` draws the picture from the built GDS with `doc/plot_layout.py`.
+
+## Files
 
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, with the reason for each size beside the device |
 | `rtl/` | the sequencer (`sequencer.sv`) and its wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks, the shared fixture, their measurement code and the generated code vectors |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | Magic scripts of the amplifier: A1, As1 (`boost`), the offset store and A2, and the top that places and wires them |
+| `signoff/` | the configurations (`video.toml` for the channel, `amplifier.toml` for the drawn amplifier alone), the locked limits and the pending list |
+| `crossings/` | the configuration of the six crossings and the script that writes `doc/crossings.rst`; kept outside `signoff/` so that CI does not run it |
 | `tests/` | pytest tests of the measurement code |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, the crossings report and plots |
 
 Every transistor bench runs the whole channel: the string, the MDAC, the amplifier, the bias and
 the 24 level shifters as transistors with the kit's models, and the sequencer's RTL under Icarus
 through d_cosim. Each sequencer output reaches its level shifter through 1 kohm, the output
 resistance of sg13g2_buf_2. Logic inputs are fed through 100 ohm with 1 ns edges, the references
-through 50 ohm and the supplies through 1 ohm. Only the amplifier will be drawn; the rest stays
-schematic with estimated wire loads.
+through 50 ohm and the supplies through 1 ohm. Only the amplifier is drawn, and the benches of
+`signoff/video.toml` run its extracted netlist (capacitance only). The rest stays schematic with
+estimated wire loads. Those loads sit on the nets between blocks (X, OUT, VL and VH), which the
+amplifier's extraction does not cover, so all of them stay in `circuits/channel.sp`.
 
 ## CI
 
