@@ -36,6 +36,11 @@ def parse(text):
     return figures, rows, failures
 
 
+def drawn_cells():
+    config = tomllib.loads((ROOT / "signoff/video.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+
+
 def corners():
     config = tomllib.loads((ROOT / "crossings/crossings.toml").read_text())
     return config["corner"]
@@ -68,10 +73,11 @@ def render(figures, rows, failures, schematic=None):
     if schematic is None:
         out += ["The run did not print which blocks it ran as schematics.", ""]
     else:
-        out += [f"The run printed these blocks as schematics: {', '.join(schematic)}. Every other block",
-                "is inside the amplifier, which ran as its extracted layout (capacitance only). The words",
-                "'on the schematic' in the rows are how ``signoff sim`` prints any run that is not a",
-                "sign-off.", ""]
+        drawn = ", ".join(drawn_cells()) or "none"
+        out += [f"The run printed these blocks as schematics, each with the blocks it holds: {', '.join(schematic)}.",
+                f"The blocks that signoff/video.toml gives a layout ran as their extracted netlists",
+                f"(capacitance only): {drawn}. The words 'on the schematic' in the rows are how",
+                "``signoff sim`` prints any run that is not a sign-off.", ""]
     body = [[corner["name"], corner["process"], corner.get("res", "typ"), f"{corner['vdd']:.2f}",
              f"{corner['params']['vddc']:.2f}", corner["temp"]] for corner in corners()]
     out += [table(["crossing", "MOS", "passives", "VDD (V)", "VDDC (V)", "temperature (C)"], body), ""]

@@ -118,9 +118,34 @@ Bias current low
 Level shifter kick at ff_hot
    When the input falls, the gate-drain capacitance of the 12 um pull-down kicks its drain to
    -0.23 V for about 1 ns before the cross-coupled PMOS turns on, which puts 3.81 V across two
-   PMOS at ff_hot. A gated cascode on the pull-downs cut the kick to -0.09 V but stopped the
-   shifter flipping at VDDC 0.95 V in the slow and cold crossing, so the plain form is kept. The
-   kick stays open and is listed with the device voltages.
+   PMOS at ff_hot (shifter bench, schematic). A gated cascode on the pull-downs cut the kick to
+   -0.09 V but stopped the shifter flipping at VDDC 0.95 V in the slow and cold crossing, so the
+   plain form is kept. The figure in the whole channel is given under device voltages below.
+
+Device voltages
+   The settle bench saves every node when VDD is above 3.35 V, and its post script prints the
+   largest gate-source, gate-drain and drain-source voltage of each block's MOS over the run
+   (``vmax_BLOCK_PAIR_v``). Three figures exceed the 3.6 V supply. All come from the run of the
+   crossing of ff MOS with wcs passives at 3.6 V and 85 C in ``make crossings`` (extracted
+   amplifier, the rest schematic), read from its saved nodes.
+
+   * Level shifter, 4.03 V gate to drain and 3.96 V drain to source on the cross-coupled PMOS
+     (xp1). When the input falls, node a is kicked to -0.37 V through the pull-down's
+     gate-drain capacitance while the complement input kicks node b 0.08 V above VDD. Each edge
+     holds the gate-drain voltage above 3.6 V for at most 0.4 ns (0.81 ns in all over the
+     2.3 us run for the worst shifter). No remedy tried so far cuts the kick and still flips at
+     VDDC 0.95 V (see the kick above), so it stays as a transient overstress of the 3.3 V rating,
+     and the datasheet will state it with the other device voltages above the rating.
+   * As1, 3.62 V drain to source on the PMOS copy into the tail boost diode (xon), because the
+     boost node dips 20 mV below VSS during the steps. It stays above 3.6 V for 48 ns of the run,
+     by 20 mV at most.
+   * A2's PMOS refresh dummy reads 3.56 V gate to source and gate to drain: its gate sits at
+     VSS while the refresh is open, and the PMOS gate node that it sits on rises to 3.56 V
+     when A2 turns its PMOS off during a falling step. It is within the supply and above the
+     3.3 V rating, as the architecture expects of every device whose gate swings the supply.
+
+   The other blocks stay below 3.45 V (string switches 3.43 V, A2's output PMOS 3.27 V drain to
+   source, A1 3.05 V, the bias 2.62 V).
 
 Amplifier layout
 ----------------
@@ -148,6 +173,19 @@ Crossover with the drawn wiring
    mostly under the level-shift capacitors' bottom plates). A1's bias then went from 5 uA to
    6.25 uA, which scales its tail and folding currents by 5:4 and gives 18.9 MHz with 72 degrees
    (``signoff sim signoff/video.toml loop settle --corner ss_cold``, extracted amplifier).
+
+Crossover with fast MOS and slow passives
+   The first ``make crossings`` read a crossover of 15.8 MHz at code 960 in the crossing of ff
+   MOS with wcs passives at 3.6 V and 85 C, on the extracted amplifier, the only crossing below
+   the 16 MHz floor. The bias is constant-gm, so A1's transconductance falls as 1/R when the
+   resistors are slow, while the capacitance at Y and the load rise with the capacitors: both
+   passives at their slow end give the lowest crossover whatever the transistors do. A1's bias
+   went from 6.25 uA to 7 uA (bias output 5.6 um instead of 5 um). The crossover there is
+   17.18 MHz with 71.4 degrees
+   (``signoff sim crossings/crossings.toml loop --corner fast_mos_slow_passives``, extracted
+   amplifier). A row of ``signoff/video.toml`` cannot choose the passives apart from its
+   corners, and a fourth corner would run every row there, so this case is run by
+   ``make crossings`` and listed in ``signoff/pending``.
 
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst

@@ -105,7 +105,9 @@ were looked at in all three corners. Finding 13 came from a second review of the
        With fast MOS and slow capacitors, or with the extracted wiring, it can fall below the
        16 MHz floor of finding 3.
      - minor
-     - 16 MHz is kept as a floor in the crossings and on the extracted amplifier.
+     - 16 MHz is kept as a floor in the crossings and on the extracted amplifier. The crossing of
+       fast MOS with slow passives read 15.8 MHz with A1 at 6.25 uA, and A1's bias is now 7 uA
+       (17.18 MHz there, extracted amplifier).
      - Row ``crossover_floor`` of ``loop`` (``loop.sample_fc_mhz``), on the extracted amplifier at
        every corner and in ``make crossings``.
    * - 12

@@ -40,5 +40,5 @@ def test_output_without_figures_fails():
 def test_views_come_from_the_run():
     assert report.schematics(OUTPUT) == ["mdac"]
     text = report.render(*report.parse(OUTPUT), schematic=report.schematics(OUTPUT))
-    assert "as schematics: mdac." in text
+    assert "each with the blocks it holds: mdac." in text
     assert "did not print" in report.render(*report.parse(OUTPUT))
