@@ -144,13 +144,16 @@ set bottom(vdd) -16.0
 set bottom(boostn) -19.0
 set bottom(boostp) -22.0
 set bottom_edge -25.5
+# The boost drive sits next to the blocks and the VSS track shields X and R from it: As1's
+# outputs settle slowly after a boost, and 1.2 fF of parallel run between them and R moved the
+# stored offset by up to 0.5 mV.
 set top(vdd) [expr {$height + 6.5}]
-set top(vss) [expr {$height + 11.5}]
-set top(x) [expr {$height + 15.5}]
-set top(r) [expr {$height + 18.5}]
-set top(boostn) [expr {$height + 21.5}]
-set top(boostp) [expr {$height + 24.5}]
-set top_edge [expr {$height + 28.0}]
+set top(boostn) [expr {$height + 11.0}]
+set top(boostp) [expr {$height + 14.0}]
+set top(vss) [expr {$height + 18.0}]
+set top(x) [expr {$height + 22.0}]
+set top(r) [expr {$height + 25.0}]
+set top_edge [expr {$height + 28.5}]
 
 # risers
 set riser(boostn) [riser [expr {$gap_left(a1) + 1.5}] 2.0 $bottom(boostn) $top(boostn)]

@@ -136,8 +136,10 @@ set capTop [expr {$yCap + $capPlate}]
 # r: dummy strips and the inner switch strips, each device pair up to its own
 # stack. The two stacks meet through the top plate, so r never crosses y.
 
+# The NMOS bar runs on over half of the switch NMOS's gate (sy), as it crosses the dummy's
+# gate (syb), so that r couples to sy and syb alike: their swings are opposite and cancel on r.
 set yBarN [expr {$yActive + 0.32}]
-hwire metal2 $yBarN [expr {[strip xdummy_n 0] - 0.1}] [expr {[strip xsy_n 0] + 0.1}] 0.3
+hwire metal2 $yBarN [expr {[strip xdummy_n 0] - 0.1}] [expr {[gate xsy_n] + 0.14}] 0.3
 set yBarP [expr {[stripTop xdummy_p] - 0.15}]
 hwire metal2 $yBarP [expr {[strip xsy_p 1] - 0.1}] [expr {[strip xdummy_p 1] + 0.1}] 0.3
 
@@ -166,8 +168,10 @@ hwire metal2 $yY [expr {[strip xsy_n 1] - 0.1}] [expr {[strip xsy_p 0] + 0.1}] 0
 via via2 $xY $yY
 vwire metal3 $xY $yY [expr {$height - $pinHeight}] 0.6
 
-# sy and syb below the row. syb runs on metal2 at yA; sy jumps over it on
-# metal3 at the switch NMOS and runs on metal2 at yB.
+# sy and syb below the row. sy runs on metal2 at yA, the line nearer the row, and syb on
+# metal2 at yB, jumping over sy on metal3 at the switch PMOS. With syb on the farther line the
+# wiring couples r to the two gate lines about equally, so their opposite swings cancel on r
+# (with syb on the nearer line r took 0.11 fF more from syb, 0.3 mV on the stored offset).
 
 set yA 3.1
 set yB 2.45
@@ -176,20 +180,23 @@ set xSy [gate xsy_n]
 set xVdd 16.2
 set xVss 2.4
 
-foreach name {xdummy_n xsy_p} {
+foreach name {xsy_n xdummy_p} {
     vwire metal2 [gate $name] [gatePad $name] [expr {$yA - 0.15}] 0.28
 }
-hwire metal2 $yA [expr {$xSyb - 0.2}] [expr {[gate xsy_p] + 0.14}] 0.3
-vwire metal2 $xSyb $yA 0.8 0.4
-via via2 $xSyb 1.0
+hwire metal2 $yA [expr {$xSy - 0.2}] [expr {[gate xdummy_p] + 0.14}] 0.3
+via via2 $xSy $yA
+vwire metal3 $xSy $yA $pinHeight 0.4
 
 set yJump 3.7
-vwire metal2 $xSy [gatePad xsy_n] $yJump 0.28
-via via2 $xSy $yJump
-vwire metal3 $xSy $yJump $pinHeight 0.4
-via via2 $xSy $yB
-hwire metal2 $yB [expr {$xSy - 0.2}] [expr {[gate xdummy_p] + 0.14}] 0.3
-vwire metal2 [gate xdummy_p] [gatePad xdummy_p] $yB 0.28
+set xJump [gate xsy_p]
+vwire metal2 [gate xdummy_n] [gatePad xdummy_n] [expr {$yB - 0.15}] 0.28
+vwire metal2 $xJump [gatePad xsy_p] $yJump 0.28
+via via2 $xJump $yJump
+vwire metal3 $xJump $yJump $yB 0.4
+via via2 $xJump $yB
+hwire metal2 $yB [expr {$xSyb - 0.2}] [expr {$xJump + 0.2}] 0.3
+vwire metal2 $xSyb $yB 0.8 0.4
+via via2 $xSyb 1.0
 
 # vss: the substrate ring out to a metal3 trunk, which also takes the bottom
 # plate through a stack just below the capacitor
