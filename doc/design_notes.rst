@@ -187,6 +187,33 @@ Crossover with fast MOS and slow passives
    corners, and a fourth corner would run every row there, so this case is run by
    ``make crossings`` and listed in ``signoff/pending``.
 
+Offset of the drawn amplifier
+   With the amplifier as first drawn (A1 at 7 uA), the function bench at tt read +0.45 mV at
+   code 512 and 1.56 mV at its worst column on the extracted amplifier, against -0.16 mV and
+   0.30 mV on the schematic (``signoff sim signoff/video.toml function --corner tt``, with and
+   without ``--schematic``), and the crossings read +0.37 mV to +0.53 mV at code 512. X, R, Y and
+   the boost nodes were saved in copies of the two runs, which are not kept. Two causes showed.
+
+   First, S_Y's opening left R 0.20 mV high on the extracted amplifier and 0.10 mV low on the
+   schematic. The offset store's wiring coupled r to syb by 0.277 fF and to sy by 0.166 fF, and
+   the two swing oppositely by VDD, so the difference put about 0.37 fC on R. With the two
+   couplings set equal in a copy of the extracted netlist, R ended at -0.26 mV, as on the
+   schematic. Extracting the store alone with its gate lines cut apart showed most of the excess
+   in the r bar over the NMOS dummy's gate, next to its gate contact. The bar now runs on over
+   half of the switch NMOS's gate as well, and sy takes the gate line nearer the row: r couples
+   0.250 fF to sy and 0.256 fF to syb.
+
+   Second, R crept up by 0.6 mV over the twelve columns, mostly at the large steps. With every
+   coupling on R moved to VSS in a copy of the netlist the creep was gone. In the top channel
+   the R track ran beside the boostn track (1.17 fF) and X beside both boost tracks, and As1's
+   outputs settle only slowly after a boost: boostn rose from 0 V to about 0.5 V over the
+   columns and carried R with it. The boost tracks now sit next to the blocks, and the VSS track
+   lies between them and X and R: r couples 0.015 fF to boostn and 0.11 fF to boostp.
+
+   The function bench now reads -0.17 mV (tt), -0.16 mV (ss_cold) and -0.21 mV (ff_hot) at code
+   512, and 0.57 mV, 0.32 mV and 0.78 mV at the worst column
+   (``signoff sim signoff/video.toml function`` at each corner, extracted amplifier).
+
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst
    column reads 0.31 mV (tt), 0.28 mV (ss_cold) and 0.42 mV (ff_hot), because the drop across S1
@@ -245,6 +272,9 @@ The function bench at tt (``signoff sim signoff/video.toml function --corner tt`
 read through the reset and the first three columns, and ``make plots`` draws it into
 ``doc/plots/reset.png``. It was read before and after the change to the low-clamp reference, and
 the values below agree to 0.01 mV. All times below count from the clock edge that samples LINE.
+The committed picture and the values below are from that schematic run. Since the amplifier is
+drawn, the same command runs its extracted netlist, and ``make plots`` draws that run; its
+differences at the reset are in "Offset of the drawn amplifier" above.
 
 Up to 850 ns S_X holds X at 1.5000 V and A1 follows in unity gain, so R sits 0.09 mV below X
 (A1's own offset) and Y equals R. OUT and the load capacitor sit at VCOM under S1. When the

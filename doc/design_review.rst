@@ -81,7 +81,9 @@ were looked at in all three corners. Finding 13 came from a second review of the
        mismatch. The dc stretch row misses by one sample at ff_hot.
      - serious
      - S_Y's NMOS and PMOS charges on R cancel only near tt. Half-size dummies of each type on R,
-       driven in antiphase, take back each device's own share at every supply.
+       driven in antiphase, take back each device's own share at every supply. In the drawn
+       amplifier r couples to sy and syb alike, and the VSS track shields X and R from the boost
+       drive, which had moved the offset by +0.6 mV.
      - ``function`` and ``dc`` at every corner, and ``make crossings``.
    * - 9
      - The current through S1 at the end of the reset reaches 8.4 uA in a mismatch sample, against
