@@ -115,8 +115,8 @@ def line():
     for name, column in (("second", 1), ("last", len(line.codes) - 1)):
         end = line.end_time(column)
         figures[f"a2_quiescent_{name}_ua"] = -bench.average(data, "i(vddo_source)", end - 20e-9, end) * 1e6
-        figures[f"gate_n_{name}_v"] = bench.value_at(data, "v(xchan.xamp.xa2.gn)", end)
-        figures[f"gate_p_{name}_v"] = bench.value_at(data, "v(xchan.xamp.xa2.gp)", end)
+        figures[f"gate_n_{name}_v"] = bench.value_at(data, "v(gate_n_probe)", end)
+        figures[f"gate_p_{name}_v"] = bench.value_at(data, "v(gate_p_probe)", end)
     return figures
 
 
