@@ -137,8 +137,8 @@ Device voltages
      VDDC 0.95 V (see the kick above), so it stays as a transient overstress of the 3.3 V rating,
      and the datasheet will state it with the other device voltages above the rating.
    * As1, 3.62 V drain to source on the PMOS copy into the tail boost diode (xon), because the
-     boost node dips 20 mV below VSS during the steps. It stays above 3.6 V for 48 ns of the run,
-     by 20 mV at most.
+     boost node dips 18 mV below VSS during the steps. It stays above 3.6 V for 46 ns of the run,
+     by 18 mV at most.
    * A2's PMOS refresh dummy reads 3.56 V gate to source and gate to drain: its gate sits at
      VSS while the refresh is open, and the PMOS gate node that it sits on rises to 3.56 V
      when A2 turns its PMOS off during a falling step. It is within the supply and above the
