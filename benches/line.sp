@@ -7,17 +7,12 @@ vcom_source vcom_s 0 1.5
 .include channel_fixture.sp
 .option method=gear klu
 
-* A2's gate nodes copied to top-level nodes for saving: an element's node name reaches the
-* extracted amplifier's flat net, where a saved vector name does not
-egate_n_probe gate_n_probe 0 xchan.xamp.xa2.gn 0 1
-egate_p_probe gate_p_probe 0 xchan.xamp.xa2.gp 0 1
-
 .control
 set num_threads=1
-save v(vc) v(vcom) v(vrt) v(vrb) i(vdd_source) i(vddo_source) i(vddc_source) i(vrt_source) v(gate_n_probe) v(gate_p_probe)
+save v(vc) v(vcom) v(vrt) v(vrb) i(vdd_source) i(vddo_source) i(vddc_source) i(vrt_source)
 tran 0.5n 52.102u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(vc) v(vcom) v(vrt) v(vrb) i(vdd_source) i(vddo_source) i(vddc_source) i(vrt_source) v(gate_n_probe) v(gate_p_probe)
+wrdata line.dat v(vc) v(vcom) v(vrt) v(vrb) i(vdd_source) i(vddo_source) i(vddc_source) i(vrt_source)
 .endc
 .end

@@ -109,14 +109,12 @@ def line():
     figures = {"worst_error_mv": worst(errors) * 1e3, "supply_ma": supply_current(data, start, stop) * 1e3,
                "first_error_mv": abs(errors[0]) * 1e3, "last_error_mv": abs(errors[-1]) * 1e3}
 
-    # A2's quiescent current and level-shift nodes at the end of the second and last columns,
-    # which hold the same code, show whether the stored shift drifted over the line
+    # A2's quiescent current at the end of the second and last columns, which hold the same code,
+    # shows whether the level shift stored at the reset drifted over the line
     line = schedule[0]
     for name, column in (("second", 1), ("last", len(line.codes) - 1)):
         end = line.end_time(column)
         figures[f"a2_quiescent_{name}_ua"] = -bench.average(data, "i(vddo_source)", end - 20e-9, end) * 1e6
-        figures[f"gate_n_{name}_v"] = bench.value_at(data, "v(gate_n_probe)", end)
-        figures[f"gate_p_{name}_v"] = bench.value_at(data, "v(gate_p_probe)", end)
     return figures
 
 
