@@ -83,6 +83,13 @@ S1 current from replica mismatch
    budget needs the output devices themselves in the servo loop, with S1 open while the servo
    settles. That changes the reset sequence and is left open.
 
+   On the drawn amplifier, with A1 at 7 uA, CI's dc bench read at most 1.9 uA over 30 samples
+   (extracted), while the schematic read up to 5.35 uA at ss_cold over 10 samples
+   (``signoff sim signoff/video.toml dc --corner ss_cold --samples 10 --schematic``). The kit
+   draws each device's threshold offset with a sigma set by its whole area, and the extracted
+   fingers, each drawn on its own, should add up to the same spread, so the difference is not
+   explained and the budget is not claimed.
+
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
    one 52 um and one 32.5 um square. Each is now four equal units (26 um and 16.25 um), which adds
@@ -216,7 +223,8 @@ Offset of the drawn amplifier
 
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst
-   column reads 0.31 mV (tt), 0.28 mV (ss_cold) and 0.42 mV (ff_hot), because the drop across S1
+   column reads 0.31 mV (tt), 0.28 mV (ss_cold) and 0.42 mV (ff_hot) on the schematic amplifier,
+   and 0.58 mV, 0.45 mV and 0.64 mV on the extracted one in CI, because the drop across S1
    that Cfb keeps is only the imbalance current times 40 ohm. The nearest slips of the channel's
    switch order were tried on the function bench, all on the schematic amplifier with the dummies
    on R: S1 freed with the refresh, two clocks early (3.27 mV tt, 2.05 mV ss_cold, 4.08 mV

@@ -89,10 +89,12 @@ were looked at in all three corners. Finding 13 came from a second review of the
      - The current through S1 at the end of the reset reaches 8.4 uA in a mismatch sample, against
        the 4.5 uA of finding 2.
      - serious
-     - Replicas at 1:2 instead of 1:10, and dummies against the refresh switches' charge. The worst
-       sample is still 7.4 uA at ff_hot (0.7 mV at the output). Meeting 4.5 uA needs the output
-       devices in the servo loop, which changes the reset sequence, so the item stays open in
-       ``signoff/pending``.
+     - Replicas at 1:2 instead of 1:10, and dummies against the refresh switches' charge. On the
+       schematic the worst sample was still 7.4 uA at ff_hot, and 5.35 uA at ss_cold with A1 at
+       7 uA. On the extracted amplifier the 30 dc samples of CI read 1.9 uA at most. The two
+       views should spread alike, the cause of the difference is not found, and a sure margin
+       needs the output devices in the servo loop, which changes the reset sequence, so the item
+       stays open in ``signoff/pending``.
      - ``dc`` at every corner over 10 samples prints ``s1_current_ua``.
    * - 10
      - As1's trip threshold spreads by 21 mV to 24 mV (3 sigma). A sample whose threshold sits near
