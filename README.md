@@ -23,44 +23,64 @@ VCOM - 1.25 V.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/video.toml` of the last CI run of the
-first cut, on the schematic with the kit's models (no layout is drawn yet). The worst value over
-the corners run is given, with the corner where it occurs. The dc row covers 10 fixed-seed
-mismatch samples at each corner. Corners are tt (3.3 V, 27 C), ss_cold (ss MOS, high passives,
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 82d2426
+(`signoff run` on `signoff/video.toml` and `signoff/amplifier.toml`). The amplifier runs as its
+extracted layout (capacitance only) in every bench, and the other blocks run as schematics with
+estimated wire loads. The worst value over the corners is given, with the corner where it occurs.
+The dc row covers 10 fixed-seed mismatch samples at each corner, and the settle-under-mismatch row
+5 samples at ss_cold and ff_hot. Corners are tt (3.3 V, 27 C), ss_cold (ss MOS, high passives,
 3.0 V, -20 C) and ff_hot (ff MOS, low passives, 3.6 V, 85 C).
 
-| row | limit | worst | corner | bench | status |
-|---|---|---|---|---|---|
-| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 134 ns | ss_cold | settle | met |
-| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 2.01 mV | ff_hot, sample 2 | dc | met |
-| lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | range | met |
-| highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | range | met |
-| phase margin, sample phase, codes 64, 512, 960 | 55 deg | 74.9 deg | ss_cold | loop | met |
-| phase margin, A1 in unity gain during the reset | 55 deg | 110 deg | ff_hot | loop | met |
-| peak output current | 1.5 mA | 2.15 mA | tt | slew | met |
-| peak current over A2's quiescent current | 30 | 43 | tt | slew | met |
-| supply current over a 52 us line | 1.7 mA | 0.637 mA | tt | line | met |
-| worst column-end error over a 52 us line | 5 mV | 1.87 mV | tt | line | met |
-| worst column-end error, 12 columns across segment edges | 5 mV | 1.19 mV | ff_hot | function | met |
-| first column after supply ramps of 1 us and 20 us | 5 mV | 1.15 mV | ff_hot | startup | met |
-| level shifter delay into 3 pF (own row) | 10 ns | 3.92 ns | ss_cold | shifter | met |
-| the same at VDD 3.6 V, VDDC 1.08 V, ss_cold (own row) | 10 ns | 3.75 ns | ss_cold | shifter | met |
-| INL and DNL over all codes, from the model | 1 LSB, 0.5 LSB | | | linearity | pending, no model yet |
-| model settling against the transistors | 15 % | | | model | pending, no model yet |
-| sequencer bench, reset test, flow | | | | logic, flow | pending, not built yet |
+| row | limit | worst | corner | view | bench | status |
+|---|---|---|---|---|---|---|
+| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 133.9 ns | ff_hot | extracted amplifier | settle | met |
+| the same step over 5 mismatch samples (own row) | 250 ns | 136.3 ns | ff_hot, sample 2 | extracted amplifier | settle | met |
+| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.91 mV | ff_hot, sample 6 | extracted amplifier | dc | met |
+| lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | extracted amplifier | range | met |
+| highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | extracted amplifier | range | met |
+| phase margin, sample phase, codes 64, 512, 960 | 55 deg | 71.1 deg | ff_hot | extracted amplifier | loop | met |
+| sample-phase crossover, lowest of the three codes (own row) | 16 MHz | 20.6 MHz | ss_cold | extracted amplifier | loop | met |
+| phase margin, A1 in unity gain during the reset | 55 deg | 80.4 deg | ss_cold | extracted amplifier | loop | met |
+| phase margin of the amplifier alone, panel load, feedback of one half (own row) | 55 deg | 60.8 deg | ss_cold | extracted | amp_loop | met |
+| peak output current | 1.5 mA | 2.22 mA | tt | extracted amplifier | slew | met |
+| peak current over A2's quiescent current | 30 | 43.2 | tt | extracted amplifier | slew | met |
+| supply current over a 52 us line | 1.7 mA | 0.677 mA | tt | extracted amplifier | line | met |
+| worst column-end error over a 52 us line | 5 mV | 2.04 mV | tt | extracted amplifier | line | met |
+| worst column-end error, 12 columns across segment edges | 5 mV | 0.78 mV | ff_hot | extracted amplifier | function | met |
+| first column after supply ramps of 1 us and 20 us | 5 mV | 0.54 mV | ff_hot | extracted amplifier | startup | met |
+| level shifter delay into 3 pF (own row) | 10 ns | 3.92 ns | ss_cold | schematic | shifter | met |
+| the same at VDD 3.6 V, VDDC 1.08 V, ss_cold (own row) | 10 ns | 3.75 ns | ss_cold | schematic | shifter | met |
+| the amplifier's DRC and LVS | 0 errors, match | 0 errors, match |  | drawn | signoff/amplifier.toml | met |
+| INL and DNL over all codes, from the model | 1 LSB, 0.5 LSB |  |  |  | linearity | pending, no model yet |
+| model settling against the transistors | 15 % |  |  |  | model | pending, no model yet |
+| sequencer bench, reset test, flow |  |  |  |  | logic, flow | pending, not built yet |
 
-The stretch rows read 134 ns against 180 ns (met) and 2.01 mV against 2 mV (missed by one sample
-at ff_hot). The supply current counts VDD, VDDO, VDDC and the string current from VRT. The
-sequencer runs as RTL, which draws no current, so only the level shifters' share of the logic
-supply is in that figure. The peak current and the phase margins are on the amplifier's schematic
-until its layout is drawn and extracted.
+The stretch rows read 133.9 ns against 180 ns and 1.91 mV against 2 mV, both met. The
+supply current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL,
+which draws no current, so only the level shifters' share of the logic supply is in that figure.
 
-The line's column-end error moves from 0.37 mV at the first column to 1.87 mV at the last. Most
+The line's column-end error moves from 0.31 mV at the first column to 2.02 mV at the last. Most
 of that rise is integration error of the simulator on the held nodes, as doc/design_notes.rst
-explains, so the figure overstates the error. At the end of the line A2's quiescent current read
-41.62 uA against 41.38 uA at the end of the second column (same code, output at 0.5 V), and both
-level-shift nodes had moved by less than 0.3 mV. The S1 current at the end of the reset stayed
-within 8.5 uA over every dc sample (0.85 mV through S1 and the 50 ohm of VCOM).
+explains, so the figure overstates the error. A2's quiescent current read 38.56 uA at the end of
+the second column and 39.05 uA at the end of the line (same code, output at 0.5 V).
+
+At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot the
+level shifter reads 4.03 V gate to drain in a kick of under 0.5 ns per edge, As1 3.62 V drain to
+source and A2 3.55 V; every other block stays below 3.45 V. doc/design_notes.rst gives the reason
+for each figure above the supply, and the datasheet will state them with the others above the
+kit's 3.3 V rating.
+
+The S1 current at the end of the reset read at most 1.9 uA over the 30 dc samples on the
+extracted amplifier, within the 4.5 uA budget, but up to 5.35 uA at ss_cold over 10 samples on the
+schematic (`signoff sim signoff/video.toml dc --corner ss_cold --samples 10 --schematic`). The two
+views should spread alike, and the cause of the difference is not found, so the item stays open in
+`signoff/pending`.
+
+`make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
+crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch
+samples each. Every row held there: settling 143.5 ns at worst (fast and hot at 3.0 V), the
+crossover 17.17 MHz at its lowest (fast MOS with slow passives), the dc error 1.09 mV and the
+function error 0.67 mV at worst; `doc/crossings.rst` holds every figure.
 
 ## Using it
 
@@ -127,8 +147,9 @@ amplifier's extraction does not cover, so all of them stay in `circuits/channel.
 `.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
 It prints its wall time and the core count at the end.
 
-A whole `.ci/run` on a fresh clone took 1379 s on 8 cores (the first cut, with nothing else
-running). Its ngspice runs add up to about 123 minutes. The line bench
-is the longest single run at about 21 minutes, then the three range runs at about 6 minutes
-each, and the 30 dc samples take about 2 minutes each. On two cores the whole run should take
-about 65 to 75 minutes.
+The fresh-clone run of commit 82d2426 took 2582 s on 8 cores and ended SIGNOFF PASS on
+`signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml`; a 10-sample dc run on the
+schematic shared the cores for its first 7 minutes. That is over the 30-minute aim. The line bench
+is the longest single run, 1564 s on the extracted amplifier (about 21 minutes on the schematic
+before the amplifier was drawn), and it started about 13 minutes into the video run; its time-out
+is 45 minutes. On two cores the whole run should take well over an hour.
