@@ -25,8 +25,9 @@ were looked at in all three corners. Finding 13 came from a second review of the
      - Y is clamped to its reset level plus or minus the quiescent gate drive less 0.15 V,
        referenced to the A2 replicas. Each refresh switch is of the type whose junctions stay
        reverse-biased on its node (PMOS on the PMOS gate, NMOS on the NMOS gate).
-     - ``line`` bench at tt prints the quiescent current of A2 and both level-shift nodes at the end
-       of a 52 us line of 2 V steps. ``slew.peak_ratio`` uses the larger quiescent current of
+     - ``line`` bench at tt prints the quiescent current of A2 at the end of the second column and
+       of a 52 us line of 2 V steps (it printed both level-shift nodes too until the amplifier
+       was drawn, whose flat net names a saved vector cannot reach). ``slew.peak_ratio`` uses the larger quiescent current of
        before and after the steps.
    * - 2
      - A2's current imbalance during the reset flows through S1 and the 50 ohm of VCOM. With
@@ -72,8 +73,9 @@ were looked at in all three corners. Finding 13 came from a second review of the
    * - 7
      - About 80 CPU minutes for the whole sign-off, about 45 minutes on two cores.
      - minor
-     - Three codes share one deck per dc sample, every deck saves only what it measures, and the
-       line bench starts first.
+     - Three codes share one deck per dc sample and every deck saves only what it measures. With
+       the amplifier extracted the line bench takes about 26 minutes and does not start first,
+       so CI took 43 minutes on 8 cores, over the 30-minute aim.
      - CI prints its wall time and core count, recorded in the README.
    * - 8
      - The function bench reads one error at every code, -1.08 mV at ff_hot, -0.36 mV at tt and
