@@ -12,7 +12,8 @@ import device_voltages  # noqa: E402
 
 BAND = 20e-3
 ERROR_LIMIT = 5e-3
-RATED_SUPPLY = 3.35
+# settle.sp saves every node above this supply, 50 mV above the 3.3 V rating
+ALL_NODES_SUPPLY = 3.35
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -67,7 +68,7 @@ def device_stress(name):
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}_nodes.raw"
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not raw.exists():
-        if not supply <= RATED_SUPPLY:
+        if not supply <= ALL_NODES_SUPPLY:
             raise SystemExit(f"{raw.name} is missing at VDD {supply} V")
         print(f"device voltages are taken above the 3.3 V rating only, this run is at {supply} V")
         return {}

@@ -18,8 +18,6 @@ def parse(text):
     figures, rows, failures = {}, [], []
     for line in text.splitlines():
         line = line.strip()
-        if SCHEMATICS.match(line):
-            continue
         if line.startswith("row "):
             rows.append(line[4:])
             continue

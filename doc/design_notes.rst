@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the channel, with its cause and the fix. Every
-figure is from a schematic simulation. Figures in the block sections (amplifier, string and MDAC,
-bias and level shifter) come from block decks run while each block was designed, which are not
-kept in the repository. Figures that a bench of ``signoff/video.toml`` made name that bench.
+Each entry is a failure met while designing the channel, with its cause and the fix. Figures
+are from schematic simulations unless an entry says that the amplifier was extracted, as it is in
+every bench since it was drawn. Figures in the block sections (amplifier, string and MDAC, bias
+and level shifter) without a named bench come from block decks run while each block was designed,
+which are not kept in the repository. Figures that a bench of ``signoff/video.toml`` made name
+that bench.
 
 Amplifier
 ---------
@@ -190,9 +192,9 @@ Crossover with fast MOS and slow passives
    went from 6.25 uA to 7 uA (bias output 5.6 um instead of 5 um). The crossover there is
    17.18 MHz with 71.4 degrees
    (``signoff sim crossings/crossings.toml loop --corner fast_mos_slow_passives``, extracted
-   amplifier). A row of ``signoff/video.toml`` cannot choose the passives apart from its
-   corners, and a fourth corner would run every row there, so this case is run by
-   ``make crossings`` and listed in ``signoff/pending``.
+   amplifier), and 17.17 MHz in the last ``make crossings``. A row of ``signoff/video.toml``
+   cannot choose the passives apart from its corners, and a fourth corner would run every row
+   there, so this case is kept by ``make crossings`` alone, outside CI.
 
 Offset of the drawn amplifier
    With the amplifier as first drawn (A1 at 7 uA), the function bench at tt read +0.45 mV at
@@ -272,6 +274,25 @@ Start-up bench with two transients
    d_cosim could not start the RTL again after the reset and reported no ports. Both ramps now run
    in one transient, with a power-down of 2 us between them and RST_N held low while the
    supplies move.
+
+Line bench on the extracted amplifier
+   With the amplifier extracted, the line bench at tt ran past its 30-minute time-out while
+   every core was busy (``signoff sim signoff/video.toml line --corner tt``); on the schematic
+   it took about 21 minutes. The function bench, the same circuit over 4.7 us, took 138 s
+   extracted against 107 s on the schematic. The time-out is now 45 minutes, and the CI run of
+   82d2426 took 1564 s for it.
+
+   The bench also saved A2's two gate nodes by their schematic names, xchan.xamp.xa2.gn and gp.
+   In the extracted amplifier they are flat nets, and ``signoff`` renames such names only in a
+   deck that instantiates the drawn cell itself (as the loop bench does), not inside xchan. A
+   voltage-controlled source on the two nodes, tried in their place, left them floating and the
+   operating point failed in the first CI run of this layout. The bench now saves neither, and
+   A2's quiescent current at the end of the second and the last column shows the drift of the
+   stored level shift.
+
+Layout build order
+   The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build
+   stopped when the top script read offset_store.pins. The rule now lists all four blocks.
 
 Reset waveform
 --------------

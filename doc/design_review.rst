@@ -74,8 +74,8 @@ were looked at in all three corners. Finding 13 came from a second review of the
      - About 80 CPU minutes for the whole sign-off, about 45 minutes on two cores.
      - minor
      - Three codes share one deck per dc sample and every deck saves only what it measures. With
-       the amplifier extracted the line bench takes about 26 minutes and does not start first,
-       so CI took 43 minutes on 8 cores, over the 30-minute aim.
+       the amplifier extracted the line bench took 1564 s and started 824 s into the video run,
+       so the CI run of 82d2426 took 2582 s on 8 cores, over the 30-minute aim.
      - CI prints its wall time and core count, recorded in the README.
    * - 8
      - The function bench reads one error at every code, -1.08 mV at ff_hot, -0.36 mV at tt and
@@ -113,7 +113,7 @@ were looked at in all three corners. Finding 13 came from a second review of the
      - minor
      - 16 MHz is kept as a floor in the crossings and on the extracted amplifier. The crossing of
        fast MOS with slow passives read 15.8 MHz with A1 at 6.25 uA, and A1's bias is now 7 uA
-       (17.18 MHz there, extracted amplifier).
+       (17.17 MHz there in ``make crossings``, extracted amplifier).
      - Row ``crossover_floor`` of ``loop`` (``loop.sample_fc_mhz``), on the extracted amplifier at
        every corner and in ``make crossings``.
    * - 12

@@ -169,9 +169,9 @@ via via2 $xY $yY
 vwire metal3 $xY $yY [expr {$height - $pinHeight}] 0.6
 
 # sy and syb below the row. sy runs on metal2 at yA, the line nearer the row, and syb on
-# metal2 at yB, jumping over sy on metal3 at the switch PMOS. With syb on the farther line the
-# wiring couples r to the two gate lines about equally, so their opposite swings cancel on r
-# (with syb on the nearer line r took 0.11 fF more from syb, 0.3 mV on the stored offset).
+# metal2 at yB, jumping over sy on metal3 at the switch PMOS. With syb on the nearer line r took
+# about 0.04 fF more from syb than from sy through these lines; the rest of the store's 0.11 fF
+# imbalance came from the NMOS bar above. Together the two leave r within 0.01 fF of equal.
 
 set yA 3.1
 set yB 2.45
