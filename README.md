@@ -149,7 +149,10 @@ It prints its wall time and the core count at the end.
 
 The fresh-clone run of commit 82d2426 took 2582 s on 8 cores and ended SIGNOFF PASS on
 `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml`; a 10-sample dc run on the
-schematic shared the cores for its first 7 minutes. That is over the 30-minute aim. The line bench
-is the longest single run, 1564 s on the extracted amplifier (about 21 minutes on the schematic
-before the amplifier was drawn), and it started about 13 minutes into the video run; its time-out
-is 45 minutes. On two cores the whole run should take well over an hour.
+schematic shared the cores for its first 7 minutes. A second fresh-clone run, of commit 9b0b0f2
+(changes to comments, docs and the pending list only), gave the same figures in 2301 s with
+nothing else running. Both are over the 30-minute aim. The line bench is the longest single run,
+1564 s and 1678 s on the extracted amplifier (about 21 minutes on the schematic before the
+amplifier was drawn), and it starts about 13 minutes into the video run, because signoff starts
+the benches in the order of the rows; its time-out is 45 minutes. On two cores the whole run
+should take well over an hour.
