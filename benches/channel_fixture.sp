@@ -24,9 +24,14 @@ vrb_source vrb_s vrb_e 0
 rrb vrb_s vrb 50
 rcom vcom_s vcom 50
 
-* clock, reset and vectors through 100 ohm with 1 ns edges; RST_N comes from the deck
-vclk_source clk_s 0 pulse(0 {vddc} 50n 1n 1n 24n 50n)
-rclk clk_s clk 100
+* CLK reaches only the sequencer's RTL, so it stays a digital event, 10 ps after each edge as a
+* bridge would give it. Four breakpoints a period on an analog clock cost 14 % of the line bench.
+aclock [clk_edges] clock_source
+.model clock_source d_source(input_file="$ROOT/benches/codes/clock.txt")
+aclock_input clk_edges clk_d clock_input
+.model clock_input d_buffer(rise_delay=10p fall_delay=10p)
+
+* reset and vectors through 100 ohm with 1 ns edges; RST_N comes from the deck
 rrst rst_s rst_n 100
 avectors [line_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] vector_source
 avector_drive [line_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
@@ -45,8 +50,8 @@ rcode1 code1_s code1 100
 rcode0 code0_s code0 100
 
 * sequencer RTL under Icarus
-asample [clk rst_n line code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+ [clk_d rst_n_d line_q code9_q code8_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q] input_sampler
+asample [rst_n line code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [rst_n_d line_q code9_q code8_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q] input_sampler
 .model input_sampler adc_bridge(in_low={vddc/2} in_high={vddc/2} rise_delay=10p fall_delay=10p)
 asequencer [clk_d rst_n_d line_q code9_q code8_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q]
 + [rf_d s1_d sy_d sx_d fine3_d fine2_d fine1_d fine0_d grp7_d grp6_d grp5_d grp4_d grp3_d grp2_d grp1_d grp0_d

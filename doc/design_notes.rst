@@ -290,6 +290,20 @@ Line bench on the extracted amplifier
    A2's quiescent current at the end of the second and the last column shows the drift of the
    stored level shift.
 
+CI wall time and the analog clock
+   Two fresh-clone CI runs of the drawn amplifier took 2582 s and 2301 s on 8 cores, over the
+   30-minute aim. ``signoff`` starts its jobs in the order of the rows, so the line bench (about
+   22 minutes on one core) only started once the 30 dc samples had gone through, 7.8 minutes in,
+   and the faults ran after it. Its timesteps showed where the time went: 438 points a column, of
+   which about 60 sat at the corners of the analog clock pulse. That pulse reached nothing but the
+   bridge into the sequencer's RTL, so the fixture now gives CLK as a digital source with the
+   bridge's 10 ps delay. The line bench at tt then took 18.0 minutes instead of 21.7, the function
+   bench at ff_hot 86 s, and the dc bench at tt 74 s; the line figures moved from 2.04 to 1.91 mV
+   and stayed at 0.677 mA. A clock with no delay at all stopped the line bench with a timestep
+   too small at 1.40 us, where CLK and the sequencer's outputs fell on the same instant. A 5 ns
+   maximum step on top saved another 15 % but raised the line's end-of-line error from 2.02 to
+   2.67 mV, all of it integration error, so the step stays at 2 ns.
+
 Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build
    stopped when the top script read offset_store.pins. The rule now lists all four blocks.

@@ -161,3 +161,24 @@ def test_range_vcom_moves_only_between_lines(tmp_path):
         assert hold_start < bench.clock_edge(line.start_edge) - 20e-9
         if index + 1 < len(lines):
             assert hold_end > line.end_time(0)
+
+
+def test_clock_file_edges(tmp_path):
+    path = tmp_path / "clock.txt"
+    bench.write_clock(path, 200e-9)
+    rows = [row.split() for row in path.read_text().splitlines() if not row.startswith("*")]
+    times = [float(time) for time, _ in rows]
+    levels = [level for _, level in rows]
+    assert levels[:3] == ["0s", "1s", "0s"]
+    assert times[1] == pytest.approx(bench.clock_edge(0))
+    assert times[2] - times[1] == pytest.approx(25e-9)
+    assert times[3] - times[1] == pytest.approx(50e-9)
+    # every rising edge before the stop time, and none after it
+    rising = [time for time, level in zip(times, levels) if level == "1s"]
+    assert len(rising) == 3
+    assert all(earlier < later for earlier, later in zip(times, times[1:]))
+
+
+def test_clock_file_refuses_early_stop(tmp_path):
+    with pytest.raises(ValueError):
+        bench.write_clock(tmp_path / "clock.txt", 10e-9)
