@@ -126,20 +126,6 @@ def average(table, name, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def hold_droop(leak_x, leak_r, c_fb, c_az, c_dac, hold_time):
-    """Output error in volts after hold_time from the leakage currents into X and R.
-
-    Charge leaking onto X moves the output by Q/Cfb. A drift on R moves the loop's balance point
-    for X by the same amount, and the output follows by the noise gain (Cdac + Cfb)/Cfb.
-    Currents are positive into the node.
-    """
-    if min(c_fb, c_az, c_dac) <= 0 or hold_time < 0:
-        raise ValueError("capacitances must be positive and the hold time not negative")
-    from_x = -leak_x * hold_time / c_fb
-    from_r = (leak_r * hold_time / c_az) * (c_dac + c_fb) / c_fb
-    return from_x + from_r
-
-
 # range: lowest and highest outputs tried, reached by moving VCOM at full-scale codes
 RANGE_MARGINS = (0.30, 0.25, 0.20, 0.15, 0.10)
 RANGE_LOW_CODE = 1023

@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import channel  # noqa: E402
 import channel_bench as bench  # noqa: E402
 
 ROOT = Path.cwd()
@@ -119,7 +121,7 @@ def main():
     RUN.mkdir(parents=True, exist_ok=True)
     errors, s1_currents = first_columns()
     leak_x, leak_r = leakage()
-    droop = bench.hold_droop(leak_x, leak_r, C_FB, C_AZ, C_DAC, HOLD_TIME)
+    droop = channel.hold_droop(leak_x, leak_r, C_FB, C_AZ, C_DAC, HOLD_TIME)
     for code, error in zip((64, 512, 960), errors):
         print(f"code {code}: {error * 1e3:+.3f} mV at the first column")
     print(f"leakage into X {leak_x:.3e} A, into R {leak_r:.3e} A at {HOLD_TEMP} C")

@@ -93,16 +93,6 @@ def test_average_of_ramp():
     assert bench.average(table, "i", 0.2e-6, 0.6e-6) == pytest.approx(0.4e-3)
 
 
-def test_hold_droop_signs():
-    c_fb = c_dac = 2.24e-12
-    # charge into X pulls the output down by Q/Cfb
-    assert bench.hold_droop(1e-15, 0.0, c_fb, 1e-12, c_dac, 50e-6) == pytest.approx(-50e-21 / c_fb)
-    # a rising R moves the output up by the noise gain of two
-    assert bench.hold_droop(0.0, 1e-15, c_fb, 1e-12, c_dac, 50e-6) == pytest.approx(2 * 50e-21 / 1e-12)
-    with pytest.raises(ValueError):
-        bench.hold_droop(0.0, 0.0, 0.0, 1e-12, c_dac, 50e-6)
-
-
 def test_vector_file_loads_each_code(tmp_path):
     lines = [bench.Line(1, [64, 1023]), bench.Line(28, [5])]
     path = tmp_path / "codes.txt"
