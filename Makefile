@@ -8,7 +8,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,high_vdd_low_vddc
 
-.PHONY: all rtl codes layout test signoff check plots crossings clean
+.PHONY: all rtl codes layout test signoff check plots datasheet crossings clean
 
 all: rtl codes
 	signoff sim signoff/video.toml line --corner tt
@@ -46,6 +46,14 @@ check: test signoff
 plots: rtl codes layout
 	signoff sim signoff/video.toml function --corner tt
 	$(PYTHON) doc/plot_reset.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
+
+# datasheet pictures and tables from the last whole sign-off run; RUN names it (a commit)
+RUN ?= $(shell git rev-parse --short HEAD)
+datasheet: layout
+	$(PYTHON) doc/plot_datasheet.py
+	$(PYTHON) doc/plot_linearity.py
+	$(PYTHON) doc/datasheet_table.py build/signoff/video/spec "$(RUN)"
 	$(KLAYOUT_PYTHON) doc/plot_layout.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the report keeps failures

@@ -308,6 +308,23 @@ Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build
    stopped when the top script read offset_store.pins. The rule now lists all four blocks.
 
+Sequencer
+---------
+
+Reset release untimed
+   With RST_N timed as an ordinary input, the stock flow at 20 MHz reported a recovery miss of
+   5.1 ns on the falling-edge register of S1. Until the first LINE every register reloads its own
+   reset value at each clock, so a release of RST_N close to an edge cannot upset the state, and
+   flow/constraint.sdc gives RST_N a false path. A reset synchroniser in the RTL is the remedy if
+   the sequencer ever has to leave reset straight into a line.
+
+Density rules of the routed sequencer
+   The flow's own KLayout check of the routed sequencer (``make drc`` of the stock flow) reports
+   15 errors, all of them chip-level density rules (metal, fill and gate-poly density) that a
+   134 um block cannot meet on its own; the flow's fill cleared only the two top-metal ones.
+   ``flow.violations`` therefore counts the detailed router's violations and the antenna check,
+   not those density rules, which belong to the chip's assembly.
+
 Reset waveform
 --------------
 

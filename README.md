@@ -97,6 +97,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the amplifier in Magic from the kit's device generators: each sub-block by its own script in `layout/`, then the top that places and wires them, into `build/layout/amplifier.gds` |
 | `make plots` | redraws the reset waveform in `doc/plots/reset.png` from the function bench, and the layout picture in `doc/plots/amplifier_layout.png` from the built GDS |
+| `make datasheet` | draws the datasheet's pictures and writes its tables from the last `signoff run signoff/video.toml` |
 | `make crossings` | runs the settle, loop, function, startup, shifter and dc benches at the six crossings of the ranges in `crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the run, failures included |
 
 The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus co-simulation
@@ -130,13 +131,17 @@ checks DRC and LVS, extracts its capacitance and runs the loop bench on the ampl
 | `layout/` | Magic scripts of the amplifier: A1, As1 (`boost`), the offset store and A2, and the top that places and wires them |
 | `signoff/` | the configurations (`video.toml` for the channel, `amplifier.toml` for the drawn amplifier alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the six crossings and the script that writes `doc/crossings.rst`; kept outside `signoff/` so that CI does not run it |
-| `tests/` | pytest tests of the measurement code |
-| `doc/` | design review, design notes, the crossings report and plots |
+| `model/` | the Python model: transfer function, INL and DNL, hold droop (`channel.py`), settling and noise (`settling.py`), and the linearity and model benches |
+| `tb/` | the sequencer's self-checking Icarus bench and its reset test |
+| `flow/` | the stock OpenROAD flow of the sequencer at 20 MHz: configuration, constraints and the script that prints its figures |
+| `tests/` | pytest tests of the measurement code and the model, and the planted faults |
+| `doc/` | the datasheet, design review, design notes, the crossings report, plots and their scripts |
 
 Every transistor bench runs the whole channel: the string, the MDAC, the amplifier, the bias and
 the 24 level shifters as transistors with the kit's models, and the sequencer's RTL under Icarus
 through d_cosim. Each sequencer output reaches its level shifter through 1 kohm, the output
-resistance of sg13g2_buf_2. Logic inputs are fed through 100 ohm with 1 ns edges, the references
+resistance of sg13g2_buf_2. LINE, CODE and RST_N are fed through 100 ohm with 1 ns edges. CLK reaches
+only the sequencer's RTL, so it is a digital source 10 ps ahead of the RTL. The references
 through 50 ohm and the supplies through 1 ohm. Only the amplifier is drawn, and the benches of
 `signoff/video.toml` run its extracted netlist (capacitance only). The rest stays schematic with
 estimated wire loads. Those loads sit on the nets between blocks (X, OUT, VL and VH), which the
