@@ -373,3 +373,17 @@ Line drift
 Bias current over corners
    The constant-gm reference keeps the consumers' gm within 7 % but its current moves from
    23.8 uA (ss_cold) to 39.9 uA (ff_hot) in all, against the 30 uA budget at tt.
+
+Loop bench quiescent point
+   The loop bench sets A2's gates through DC paths at exactly the reset shift from Y, at every
+   code. In the channel the held gates move with OUT through their capacitors, so A2 idles at
+   38.5 uA with OUT at 0.5 V and at about 65 uA with OUT at 2.5 V (the model bench's DC curves at
+   tt, extracted amplifier; the line bench reads 38.6 uA at 0.5 V). The phase margin at codes 64
+   and 960 is therefore judged at a quiescent point that differs from the one the line runs at.
+
+Model settling at ff_hot
+   The model bench's falling step at ff_hot reads 3 % slower than the transistors (137.8 against
+   133.8 ns), because the model's A2 sinks at most 1.68 mA where the transistors reach 2.20 mA.
+   The high clamp's dynamics or the NMOS gate's non-linear capacitance may account for it; it is
+   within the 15 % limit and was not pursued. A hard edge in the model's boost drive first stalled
+   its solver at ff_hot, and rounding that edge mended it.
