@@ -8,7 +8,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,high_vdd_low_vddc
 
-.PHONY: all rtl codes layout test signoff check plots datasheet crossings clean
+.PHONY: all rtl codes layout test signoff check plots datasheet crossings refresh-mc clean
 
 all: rtl codes
 	signoff sim signoff/video.toml line --corner tt
@@ -63,6 +63,12 @@ crossings: rtl codes layout
 		--samples 2 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; echo "signoff sim exit status $$status"
 	$(PYTHON) crossings/report.py build/crossings.log doc/crossings.rst
+
+# A2's current through S1 during the refresh, lumped against split fingers, outside CI
+refresh-mc:
+	mkdir -p build
+	$(PYTHON) benches/refresh_mc.py > build/refresh_mc.log; \
+		status=$$?; cat build/refresh_mc.log; exit $$status
 
 clean:
 	rm -rf build

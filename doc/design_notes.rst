@@ -87,10 +87,23 @@ S1 current from replica mismatch
 
    On the drawn amplifier, with A1 at 7 uA, CI's dc bench read at most 1.9 uA over 30 samples
    (extracted), while the schematic read up to 5.35 uA at ss_cold over 10 samples
-   (``signoff sim signoff/video.toml dc --corner ss_cold --samples 10 --schematic``). The kit
-   draws each device's threshold offset with a sigma set by its whole area, and the extracted
-   fingers, each drawn on its own, should add up to the same spread, so the difference is not
-   explained and the budget is not claimed.
+   (``signoff sim signoff/video.toml dc --corner ss_cold --samples 10 --schematic``).
+   The cause is the kit's mismatch model. It draws a device's threshold and mobility offsets with
+   a sigma scaled by its whole area, but its width and length offsets with a fixed 3 nm sigma for
+   each instance. The schematic writes each output device and replica as one instance of 20 to 56
+   fingers, and the extraction gives each finger its own instance, so only the extracted view
+   averages the length offset over the fingers. At L = 0.5 um the hv PMOS loses 1.4 % of its
+   current per 3 nm of length at 50 uA, and the NMOS at L = 0.6 um 0.2 % (a two-device design deck
+   at ss and -20 C, not kept). ``make refresh-mc`` runs A2's refresh path alone, with OUT held at
+   VCOM through S1, over 300 fixed-seed samples a corner in both forms of the schematic's devices:
+   sigma 1.78, 1.87 and 1.68 uA lumped against 1.33, 1.49 and 1.16 uA split (tt, ss_cold, ff_hot).
+   The split view is the one the layout has. By a hand estimate from the slopes of the same design
+   deck, the NMOS threshold term is about seven eighths of its variance. Split, 3 sigma about the
+   mean is 4.09 uA (tt), 4.57 uA (ss_cold) and 3.56 uA (ff_hot), so ss_cold is 1.5 % over the 4.5
+   uA budget. Through S1's 39.8 ohm and VCOM's 50 ohm that is 0.41 mV, under the 0.45 mV that the
+   DC budget gives this line. Replicas at 1:1 give 3.64 uA at ss_cold (1.20 uA sigma) when the
+   script runs on a copy of a2.sp with them, but they do not fit A2's replica row as drawn.
+   Drawing them is left open.
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were

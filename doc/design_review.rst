@@ -92,11 +92,13 @@ were looked at in all three corners. Finding 13 came from a second review of the
        the 4.5 uA of finding 2.
      - serious
      - Replicas at 1:2 instead of 1:10, and dummies against the refresh switches' charge. On the
-       schematic the worst sample was still 7.4 uA at ff_hot, and 5.35 uA at ss_cold with A1 at
-       7 uA. On the extracted amplifier the 30 dc samples of CI read 1.9 uA at most. The two
-       views should spread alike, the cause of the difference is not found, and a sure margin
-       needs the output devices in the servo loop, which changes the reset sequence, so the item
-       stays open in ``signoff/pending``.
+       extracted amplifier the 30 dc samples of CI read 1.9 uA at most, which meets the ten
+       samples of the test. The schematic spreads wider (5.35 uA at ss_cold) because the kit's
+       3 nm length offset is drawn once for each instance, and the schematic's devices are
+       single instances of many fingers. ``make refresh-mc`` (300 samples a corner, A2's
+       refresh path, split fingers as drawn) reads 3 sigma of 4.57 uA at ss_cold, 1.5 % over the
+       budget and 0.41 mV at the output. Replicas at 1:1 would give 3.64 uA but need A2's replica
+       row redrawn, so the item stays open in ``signoff/pending``.
      - ``dc`` at every corner over 10 samples prints ``s1_current_ua``.
    * - 10
      - As1's trip threshold spreads by 21 mV to 24 mV (3 sigma). A sample whose threshold sits near

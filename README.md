@@ -99,6 +99,7 @@ Other targets:
 | `make plots` | redraws the reset waveform in `doc/plots/reset.png` from the function bench, and the layout picture in `doc/plots/amplifier_layout.png` from the built GDS |
 | `make datasheet` | draws the datasheet's pictures and writes its tables from the last `signoff run signoff/video.toml` |
 | `make crossings` | runs the settle, loop, function, startup, shifter and dc benches at the six crossings of the ranges in `crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` from the run, failures included |
+| `make refresh-mc` | runs A2's refresh path alone over 300 fixed-seed mismatch samples at each corner, with the devices as the schematic writes them and split into fingers as drawn, outside CI, and prints the current through S1 |
 
 The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus co-simulation
 library (`ivlng`), Icarus Verilog, Python 3 with numpy (the CI script installs scipy, matplotlib
