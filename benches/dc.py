@@ -54,7 +54,8 @@ vcom_source vcom_s 0 1.5
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
-tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u 0 2n
+* 1 ns steps at most: with 2 ns, sample 5 at tt lost the step into the first column of code 960
+tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)

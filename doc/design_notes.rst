@@ -400,3 +400,13 @@ Model settling at ff_hot
    The high clamp's dynamics or the NMOS gate's non-linear capacitance may account for it; it is
    within the 15 % limit and was not pursued. A hard edge in the model's boost drive first stalled
    its solver at ff_hot, and rounding that edge mended it.
+
+DC bench time step
+   With the clock a digital event, the last edge that cuts ngspice's step is the bridge's 50 ps
+   ramp of each sequencer output, so the step has grown to about a nanosecond when the level
+   shifters flip and A2 starts the step into the first column. In the whole sign-off run at
+   commit faa669a, dc's tt sample 5 stopped there with "timestep too small" at 3.80 us, at the
+   step into the first column of code 960. The dc deck now limits the step to 1 ns (2 ns before):
+   the same sample then runs to its end, 83 s against about 69 s, and the 10 samples at tt read
+   1.67 mV at worst (``signoff sim signoff/video.toml dc --corner tt --samples 10``). The other
+   benches kept 2 ns and ran to their end in that run.

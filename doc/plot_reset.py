@@ -1,7 +1,9 @@
 """Plot X, R, Y, OUT and the load capacitor through the line reset and the first columns.
 
-Reads the table that the function bench writes: run `signoff sim signoff/video.toml function
---corner tt` first. Writes doc/plots/reset.png.
+Reads the table that the function bench writes at tt: by default that of `signoff sim
+signoff/video.toml function --corner tt`, or the one given as the first argument (`make
+datasheet` passes that of the last whole sign-off run). The second argument names the view of
+the amplifier in the title. Generates doc/plots/reset.png.
 """
 
 import sys
@@ -20,7 +22,9 @@ RUN = ROOT / "build/signoff/video.sim.function/spec/function/tt/function.dat"
 
 
 def main():
-    data = bench.read_table(RUN)
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
+    view = sys.argv[2] if len(sys.argv) > 2 else "extracted amplifier"
+    data = bench.read_table(run)
     time = data[bench.table_scale(data)] * 1e6
     line = bench.SCHEDULES["function"]()[0]
     start = bench.clock_edge(line.start_edge) * 1e6
@@ -40,7 +44,7 @@ def main():
         for edge in (17, 18, 19, 19.5, 20):
             axis.axvline(edge * bench.CLOCK_PERIOD * 1e6, color="grey", linewidth=0.5)
         axis.grid(alpha=0.3)
-    upper.set_title("Line reset and first columns at tt, schematic (function bench)")
+    upper.set_title(f"Line reset and first columns at tt, {view} (function bench)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/reset.png", dpi=80)
 
