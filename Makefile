@@ -54,6 +54,7 @@ datasheet: layout
 	$(PYTHON) doc/plot_datasheet.py
 	$(PYTHON) doc/plot_linearity.py
 	$(PYTHON) doc/datasheet_table.py build/signoff/video/spec "$(RUN)"
+	$(PYTHON) doc/plot_reset.py build/signoff/video/spec/function/tt/function.dat "extracted amplifier"
 	$(KLAYOUT_PYTHON) doc/plot_layout.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the report keeps failures
