@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # row, parameter, view
@@ -35,6 +37,7 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 
 
 def read_values(path):
+    """Per row: its unit, every value at each corner, and the worst magnitude at each corner."""
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -43,8 +46,9 @@ def read_values(path):
             corner = record["where"].split()[0]
             if corner not in CORNERS:
                 continue
-            entry = values.setdefault(record["row"], {"unit": record["unit"], "corners": {}})
+            entry = values.setdefault(record["row"], {"unit": record["unit"], "corners": {}, "all": {}})
             value = float(record["value"])
+            entry["all"].setdefault(corner, []).append(value)
             # several samples at one corner: keep the worst magnitude
             previous = entry["corners"].get(corner)
             if previous is None or abs(value) > abs(previous):
@@ -52,8 +56,27 @@ def read_values(path):
     return values
 
 
+def spread(entry):
+    """(minimum, its corner), typical, (maximum, its corner) over every corner and sample.
+
+    Typical is the figure at tt, the median where tt has several samples. Minimum and maximum
+    are None where the row ran at tt alone.
+    """
+    runs = entry["all"]
+    typical = float(np.median(runs["tt"])) if "tt" in runs else None
+    if set(runs) == {"tt"}:
+        return None, typical, None
+    pairs = [(value, corner) for corner in CORNERS for value in runs.get(corner, [])]
+    return min(pairs), typical, max(pairs)
+
+
 def format_value(value):
     return "" if value is None else f"{value:.4g}"
+
+
+def extreme(pair):
+    """'value (corner)', or blank for a row that ran at tt alone."""
+    return "" if pair is None else f"{format_value(pair[0])} ({pair[1]})"
 
 
 def table(values, run):
@@ -64,20 +87,28 @@ def table(values, run):
         "   :header-rows: 1",
         "",
         "   * - parameter",
-        "     - ss_cold",
-        "     - tt",
-        "     - ff_hot",
+        "     - minimum",
+        "     - typical",
+        "     - maximum",
         "     - unit",
+        "     - corners run",
         "     - view",
     ]
     for row, parameter, view in ROWS:
         entry = values.get(row)
-        corners = entry["corners"] if entry else {}
-        unit = entry["unit"] if entry else ""
         lines.append(f"   * - {parameter}")
-        for corner in CORNERS:
-            lines.append(f"     - {format_value(corners.get(corner)) or 'not run'}")
-        lines.append(f"     - {unit}")
+        if entry is None:
+            lines += ["     - not run"] * 3 + ["     - ", "     - none", f"     - {view}"]
+            continue
+        low, typical, high = spread(entry)
+        lines.append(f"     - {extreme(low)}")
+        lines.append(f"     - {format_value(typical) or 'not run at tt'}")
+        lines.append(f"     - {extreme(high)}")
+        ran = [corner for corner in CORNERS if corner in entry["all"]]
+        counts = {len(entry["all"][corner]) for corner in ran}
+        samples = f", {counts.pop()} samples each" if counts != {1} and len(counts) == 1 else ""
+        lines.append(f"     - {entry['unit']}")
+        lines.append(f"     - {', '.join(ran)}{samples}")
         lines.append(f"     - {view}")
     return "\n".join(lines) + "\n"
 

@@ -157,7 +157,7 @@ Device voltages
      holds the gate-drain voltage above 3.6 V for at most 0.4 ns (0.81 ns in all over the
      2.3 us run for the worst shifter). No remedy tried so far cuts the kick and still flips at
      VDDC 0.95 V (see the kick above), so it stays as a transient overstress of the 3.3 V rating,
-     and the datasheet will state it with the other device voltages above the rating.
+     and the datasheet states it with the other device voltages above the rating.
    * As1, 3.62 V drain to source on the PMOS copy into the tail boost diode (xon), because the
      boost node dips 18 mV below VSS during the steps. It stays above 3.6 V for 46 ns of the run,
      by 18 mV at most.

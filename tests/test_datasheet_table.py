@@ -43,3 +43,26 @@ def test_missing_figure_fails(tmp_path):
         datasheet_table.required(datasheet_table.printed_figures(log), "noise_uv_rms", log)
     with pytest.raises(SystemExit):
         datasheet_table.printed_figures(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_over_corners_and_samples(tmp_path, order):
+    records = [("tt sample 1", 0.4), ("tt sample 2", 0.6), ("tt sample 3", 1.0),
+               ("ss_cold sample 1", 0.2), ("ff_hot sample 1", 1.9)][::order]
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(f"dc_error,{where},{value},mV,x\n" for where, value in records))
+    low, typical, high = datasheet_table.spread(datasheet_table.read_values(path)["dc_error"])
+    assert low == (0.2, "ss_cold")
+    assert typical == pytest.approx(0.6)
+    assert high == (1.9, "ff_hot")
+
+
+def test_row_at_tt_alone_has_no_extremes(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "supply_current,tt,0.677,mA,x\n")
+    values = datasheet_table.read_values(path)
+    assert datasheet_table.spread(values["supply_current"]) == (None, 0.677, None)
+    text = datasheet_table.table(values, "r1")
+    assert "from the sign-off run r1" in text
+    block = text.split("supply current over a line")[1].split("* -")[0]
+    assert "0.677" in block and "(tt)" not in block

@@ -23,18 +23,22 @@ VCOM - 1.25 V.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 82d2426
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit fdcbabc
 (`signoff run` on `signoff/video.toml` and `signoff/amplifier.toml`). The amplifier runs as its
-extracted layout (capacitance only) in every bench, and the other blocks run as schematics with
-estimated wire loads. The worst value over the corners is given, with the corner where it occurs.
-The dc row covers 10 fixed-seed mismatch samples at each corner, and the settle-under-mismatch row
-5 samples at ss_cold and ff_hot. Corners are tt (3.3 V, 27 C), ss_cold (ss MOS, high passives,
-3.0 V, -20 C) and ff_hot (ff MOS, low passives, 3.6 V, 85 C).
+extracted layout (capacitance only) in every transistor bench, and the other blocks run as
+schematics with estimated wire loads. INL, DNL and the model's settling come from the Python
+model in `model/`, fed with the simulated taps and capacitors of each sample and with block runs
+of the extracted amplifier. The worst value over the corners is given, with the corner where it
+occurs. The dc row covers 10 fixed-seed mismatch samples at each corner, the linearity rows 20,
+and the settle-under-mismatch row 5 samples at ss_cold and ff_hot. Corners are tt (3.3 V, 27 C),
+ss_cold (ss MOS, high passives, 3.0 V, -20 C) and ff_hot (ff MOS, low passives, 3.6 V, 85 C). The
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of each
+row from the same run.
 
 | row | limit | worst | corner | view | bench | status |
 |---|---|---|---|---|---|---|
-| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 133.9 ns | ff_hot | extracted amplifier | settle | met |
-| the same step over 5 mismatch samples (own row) | 250 ns | 136.3 ns | ff_hot, sample 2 | extracted amplifier | settle | met |
+| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 133.8 ns | ff_hot | extracted amplifier | settle | met |
+| the same step over 5 mismatch samples (own row) | 250 ns | 136.1 ns | ff_hot, sample 2 | extracted amplifier | settle | met |
 | video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.91 mV | ff_hot, sample 6 | extracted amplifier | dc | met |
 | lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | extracted amplifier | range | met |
 | highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | extracted amplifier | range | met |
@@ -45,42 +49,55 @@ The dc row covers 10 fixed-seed mismatch samples at each corner, and the settle-
 | peak output current | 1.5 mA | 2.22 mA | tt | extracted amplifier | slew | met |
 | peak current over A2's quiescent current | 30 | 43.2 | tt | extracted amplifier | slew | met |
 | supply current over a 52 us line | 1.7 mA | 0.677 mA | tt | extracted amplifier | line | met |
-| worst column-end error over a 52 us line | 5 mV | 2.04 mV | tt | extracted amplifier | line | met |
-| worst column-end error, 12 columns across segment edges | 5 mV | 0.78 mV | ff_hot | extracted amplifier | function | met |
-| first column after supply ramps of 1 us and 20 us | 5 mV | 0.54 mV | ff_hot | extracted amplifier | startup | met |
+| worst column-end error over a 52 us line | 5 mV | 1.91 mV | tt | extracted amplifier | line | met |
+| worst column-end error, 12 columns across segment edges | 5 mV | 0.70 mV | ff_hot | extracted amplifier | function | met |
+| first column after supply ramps of 1 us and 20 us | 5 mV | 0.55 mV | ff_hot | extracted amplifier | startup | met |
+| INL over all 1024 codes, endpoint line | 1 LSB | 0.326 LSB | ff_hot, sample 17 | model, schematic string and MDAC | linearity | met |
+| DNL over all 1024 codes | 0.5 LSB | 0.0157 LSB | ss_cold, sample 15 | model, schematic string and MDAC | linearity | met |
+| model settling time against the transistors | 15 % | 3.03 % | ff_hot | model and extracted amplifier | model | met |
+| sequencer bench against its reference model | 0 failures | 0 | | RTL, Icarus | logic | met |
+| outputs unknown after the release of RST_N | 0 | 0 | | RTL, Icarus | logic | met |
+| routing violations after the stock OpenROAD flow | 0 | 0 | | routed sequencer | flow | met |
+| setup slack at 20 MHz, slow and fast corners, 5 % derate | 0 ns | 14.07 ns | worse of the two | routed sequencer | flow | met |
+| hold slack, the same corners | 0 ns | 0.198 ns | worse of the two | routed sequencer | flow | met |
 | level shifter delay into 3 pF (own row) | 10 ns | 3.92 ns | ss_cold | schematic | shifter | met |
 | the same at VDD 3.6 V, VDDC 1.08 V, ss_cold (own row) | 10 ns | 3.75 ns | ss_cold | schematic | shifter | met |
 | the amplifier's DRC and LVS | 0 errors, match | 0 errors, match |  | drawn | signoff/amplifier.toml | met |
-| INL and DNL over all codes, from the model | 1 LSB, 0.5 LSB |  |  |  | linearity | pending, no model yet |
-| model settling against the transistors | 15 % |  |  |  | model | pending, no model yet |
-| sequencer bench, reset test, flow |  |  |  |  | logic, flow | pending, not built yet |
 
-The stretch rows read 133.9 ns against 180 ns and 1.91 mV against 2 mV, both met. The
-supply current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL,
-which draws no current, so only the level shifters' share of the logic supply is in that figure.
+`signoff` writes "met on the schematic" for the rows of a configuration of kind models whatever
+netlist the cells come from; the view column above says which netlist each bench simulated.
 
-The line's column-end error moves from 0.31 mV at the first column to 2.02 mV at the last. Most
-of that rise is integration error of the simulator on the held nodes, as doc/design_notes.rst
-explains, so the figure overstates the error. A2's quiescent current read 38.56 uA at the end of
-the second column and 39.05 uA at the end of the line (same code, output at 0.5 V).
+The stretch rows read 133.8 ns against 180 ns and 1.91 mV against 2 mV, both met. The supply
+current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL, which
+draws no current, so only the level shifters' share of the logic supply is in that figure; the
+flow's power report gives the sequencer 68.3 uW at 20 MHz (default activity), and the datasheet
+puts the two side by side. The model bench estimates the output noise at 142 uV to 182 uV rms over
+the corners, from .noise and kT/C.
+
+The line's column-end error rises over the line from its first column. Most of that rise is
+integration error of the simulator on the held nodes, as doc/design_notes.rst explains, so the
+figure overstates the error.
 
 At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot the
 level shifter reads 4.03 V gate to drain in a kick of under 0.5 ns per edge, As1 3.62 V drain to
 source and A2 3.55 V; every other block stays below 3.45 V. doc/design_notes.rst gives the reason
-for each figure above the supply, and the datasheet will state them with the others above the
-kit's 3.3 V rating.
+for each figure above the supply, and the datasheet states them with the others above the kit's
+3.3 V rating.
 
-The S1 current at the end of the reset read at most 1.9 uA over the 30 dc samples on the
-extracted amplifier, within the 4.5 uA budget, but up to 5.35 uA at ss_cold over 10 samples on the
-schematic (`signoff sim signoff/video.toml dc --corner ss_cold --samples 10 --schematic`). The two
-views should spread alike, and the cause of the difference is not found, so the item stays open in
-`signoff/pending`.
+The S1 current at the end of the reset read at most 1.89 uA over the 30 dc samples of this run
+(extracted amplifier), within the 4.5 uA budget. `make refresh-mc` runs A2's refresh path alone
+over 300 fixed-seed samples a corner: with the fingers split as drawn, 3 sigma is 4.57 uA at
+ss_cold, 1.5 % over the budget (0.41 mV at the output), so the item stays open in
+`signoff/pending`. The schematic spreads wider than the layout because the kit draws its 3 nm
+length offset once for each instance, and the schematic writes each device as one instance of many
+fingers.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch
 samples each. Every row held there: settling 143.5 ns at worst (fast and hot at 3.0 V), the
 crossover 17.17 MHz at its lowest (fast MOS with slow passives), the dc error 1.09 mV and the
-function error 0.67 mV at worst; `doc/crossings.rst` holds every figure.
+function error 0.67 mV at worst; `doc/crossings.rst` holds every figure. That run is older than
+this one and is not repeated by CI.
 
 ## Using it
 
@@ -153,12 +170,12 @@ amplifier's extraction does not cover, so all of them stay in `circuits/channel.
 `.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
 It prints its wall time and the core count at the end.
 
-The fresh-clone run of commit 82d2426 took 2582 s on 8 cores and ended SIGNOFF PASS on
-`signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml`; a 10-sample dc run on the
-schematic shared the cores for its first 7 minutes. A second fresh-clone run, of commit 9b0b0f2
-(changes to comments, docs and the pending list only), gave the same figures in 2301 s with
-nothing else running. Both are over the 30-minute aim. The line bench is the longest single run,
-1564 s and 1678 s on the extracted amplifier (about 21 minutes on the schematic before the
-amplifier was drawn), and it starts about 13 minutes into the video run, because signoff starts
-the benches in the order of the rows; its time-out is 45 minutes. On two cores the whole run
-should take well over an hour.
+The fresh-clone run of commit fdcbabc took 1751 s on 8 cores, with nothing else running, and ended
+SIGNOFF PASS on `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml` (the one listed
+miss of the faults, below `signoff/pending`). The line bench is the longest single run: it started
+7.9 minutes into the video run and took 18.1 minutes, and the faults took 2.8 minutes after it.
+Earlier runs took 2301 s to 2582 s, when CLK was an analog pulse whose four breakpoints a period
+made the line bench 26 to 28 minutes long in those runs; CLK is now a digital source that reaches only the
+sequencer's RTL. signoff starts the benches in the order of the rows, so the dc samples run before
+the line bench; its time-out is 45 minutes. On two cores the whole run should take well over an
+hour; that was not measured.
