@@ -10,19 +10,21 @@ HEADER = "row,where,value,unit,netlist\n"
 
 
 @pytest.mark.parametrize("first, second", [(0.4, -1.7), (-1.7, 0.4)])
-def test_worst_sample_in_either_order(tmp_path, first, second):
+def test_samples_kept_per_corner_in_either_order(tmp_path, first, second):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + f"dc_error,tt sample 1,{first},mV,x\ndc_error,tt sample 2,{second},mV,x\n"
                     "dc_error,ff_hot sample 1,0.9,mV,x\n")
     values = datasheet_table.read_values(path)
-    assert values["dc_error"]["corners"] == {"tt": -1.7, "ff_hot": 0.9}
+    assert values["dc_error"]["all"] == {"tt": [first, second], "ff_hot": [0.9]}
     assert values["dc_error"]["unit"] == "mV"
+    low, _, high = datasheet_table.spread(values["dc_error"])
+    assert low == (-1.7, "tt") and high == (0.9, "ff_hot")
 
 
 def test_other_corners_left_out(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + "settle_time,slow_hot,140,ns,x\nsettle_time,tt,127,ns,x\n")
-    assert datasheet_table.read_values(path)["settle_time"]["corners"] == {"tt": 127.0}
+    assert datasheet_table.read_values(path)["settle_time"]["all"] == {"tt": [127.0]}
 
 
 def test_garbled_values_fail(tmp_path):
