@@ -78,28 +78,26 @@ The line's column-end error rises over the line from its first column. Most of t
 integration error of the simulator on the held nodes, as doc/design_notes.rst explains, so the
 figure overstates the error.
 
-At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot in
-this run (extracted amplifier) the
-level shifter reads 4.03 V gate to drain in a kick of under 0.5 ns per edge, As1 3.62 V drain to
-source and A2 3.55 V; every other block stays below 3.45 V. doc/design_notes.rst gives the reason
-for each figure above the supply, and the datasheet states them with the others above the kit's
-3.3 V rating.
+At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot in this
+run (extracted amplifier) the level shifter reads 4.03 V gate to drain in a kick of under 0.5 ns
+per edge, As1 3.62 V drain to source and A2 3.55 V; every other block stays below 3.45 V.
+doc/design_notes.rst gives the reason for each figure above the supply, and the datasheet states
+them with the others above the kit's 3.3 V rating.
 
 The S1 current at the end of the reset read at most 1.89 uA over the 30 dc samples of this run
-(extracted amplifier), within the 4.5 uA budget. `make refresh-mc`, run at commit faa669a, simulates
-A2's refresh path alone from its schematic devices over 300 fixed-seed samples a corner: with
-the fingers split as the layout draws them, 3 sigma is 4.57 uA at
-ss_cold, 1.5 % over the budget (0.41 mV at the output), so the item stays open in
-`signoff/pending`. The schematic spreads wider than the layout because the kit draws its 3 nm
-length offset once for each instance, and the schematic writes each device as one instance of many
-fingers.
+(extracted amplifier), within the 4.5 uA budget. `make refresh-mc`, run at commit faa669a,
+simulates A2's refresh path alone from its schematic devices over 300 fixed-seed samples a corner:
+with the fingers split as the layout draws them, 3 sigma is 4.57 uA at ss_cold, 1.5 % over the
+budget (0.41 mV at the output), so the item stays open in `signoff/pending`. The schematic spreads
+wider than the layout because the kit draws its 3 nm length offset once for each instance, and the
+schematic writes each device as one instance of many fingers.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
-crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch
-samples each. Every row held there: settling 143.5 ns at worst (fast and hot at 3.0 V), the
-crossover 17.17 MHz at its lowest (fast MOS with slow passives), the dc error 1.09 mV and the
-function error 0.67 mV at worst; `doc/crossings.rst` holds every figure. That run, whose report
-was committed in 2d5afea, is older than this one and is not repeated by CI.
+crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
+each. Every row held there: settling 143.5 ns at worst (fast and hot at 3.0 V), the crossover 17.17
+MHz at its lowest (fast MOS with slow passives), the dc error 1.09 mV and the function error 0.67
+mV at worst; `doc/crossings.rst` holds every figure. That run, whose report was committed in
+2d5afea, is older than this one and is not repeated by CI.
 
 ## Using it
 
