@@ -173,9 +173,13 @@ It prints its wall time and the core count at the end.
 The fresh-clone run of commit fdcbabc took 1751 s on 8 cores, with nothing else running, and ended
 SIGNOFF PASS on `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml` (the one listed
 miss of the faults, below `signoff/pending`). The line bench is the longest single run: it started
-7.9 minutes into the video run and took 18.1 minutes, and the faults took 2.8 minutes after it.
+7.9 minutes into the video run and took 18.1 minutes, and the faults took 2.8 minutes after it. A
+second fresh-clone run, of commit eae4c93 (docs, the datasheet script and the pending list
+changed), gave the same values.csv but took 2359 s, also with nothing else running: every bench ran
+about 30 % slower (a dc sample 127 s against 97 s, the line bench 24.5 minutes), which points to
+the machine's speed moved between the two runs, and the 30-minute aim holds in one of them only.
 Earlier runs took 2301 s to 2582 s, when CLK was an analog pulse whose four breakpoints a period
-made the line bench 26 to 28 minutes long in those runs; CLK is now a digital source that reaches only the
-sequencer's RTL. signoff starts the benches in the order of the rows, so the dc samples run before
-the line bench; its time-out is 45 minutes. On two cores the whole run should take well over an
-hour; that was not measured.
+made the line bench 26 to 28 minutes long in those runs; CLK is now a digital source that reaches
+only the sequencer's RTL. signoff starts the benches in the order of the rows, so the dc samples
+run before the line bench; its time-out is 45 minutes. On two cores the whole run should take well
+over an hour; that was not measured.
