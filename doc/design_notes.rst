@@ -317,6 +317,58 @@ CI wall time and the analog clock
    maximum step on top saved another 15 % but raised the line's end-of-line error from 2.02 to
    2.67 mV, all of it integration error, so the step stays at 2 ns.
 
+Line drift and simulator tolerances
+   Over the 170 columns of the line bench at tt the column-end error moved from -0.37 mV to
+   +1.87 mV, with X and R creeping up together. A 30-column copy of the bench at tt traced it to
+   the simulator rather than to the circuit. The drift of R fell from 5.2 uV to 0.45 uV per
+   column, and that of the error from 8.4 uV to 0.35 uV, once ``chgtol=1e-17 abstol=1e-14
+   vntol=1e-8`` and a 0.5 ns maximum step were set, at 2.2 times the run time. The kit's sg13_hv
+   model has no gate current, and the switch leakage is far too small to matter.
+
+   Two settings together remove the drift and make every bench faster. First, ngspice lowers
+   trtol from 7 to 1 in any deck that holds an XSPICE device, and every channel bench holds the
+   sequencer's bridges, so the step was cut by a truncation limit seven times tighter than
+   SPICE's default. ``set xtrtol=7`` puts the default back. Second, X and R are high-impedance
+   nodes, and Newton stops on them once they move by less than vntol (1 uV) plus the relative
+   tolerance in one iteration; the residue it leaves is what accumulated over the line. With
+   ``vntol=1e-8`` it is gone. Both are set for every bench in the ``[spice]`` table of
+   ``signoff/video.toml``.
+
+   On the first 30 columns of the line at tt, with the extracted amplifier, four runs side by
+   side gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - setting
+        - run time
+        - accepted steps
+        - drift, code 100 columns
+        - drift, code 920 columns
+      * - default (trtol 1)
+        - 227 s
+        - 11623
+        - +9.4 uV a column
+        - +6.6 uV a column
+      * - xtrtol 7, vntol 1e-8
+        - 155 s
+        - 7809
+        - +1.1 uV a column
+        - -2.2 uV a column
+      * - tight reference (trtol 1, chgtol, abstol, vntol, 0.5 ns)
+        - 653 s
+        - 36550
+        - -0.1 uV a column
+        - +0.9 uV a column
+
+   xtrtol 7 alone took the same 7809 steps but kept the drift (+14 uV a column), and vntol 1e-7
+   was not enough (+13.6 uV). The function bench at ff_hot reads 0.79 mV with the new setting,
+   0.70 mV with the old one and 0.76 mV with the tight reference, in 62 s against 95 s; no code
+   differs from the reference by more than 0.18 mV. The whole line bench at tt now reads 0.56 mV
+   (0.31 mV at the first column, 0.17 mV at the last) instead of 1.91 mV, and 0.677 mA as before,
+   in 12.6 minutes of processor time against about 18 minutes
+   (``signoff sim signoff/video.toml line --corner tt``, with other runs on the machine).
+
 Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build
    stopped when the top script read offset_store.pins. The rule now lists all four blocks.
@@ -369,19 +421,6 @@ which is the gate drive that A2's two devices need at an output of 2.7 V.
 
 Open points
 -----------
-
-Line drift
-   Over the 170 columns of the line bench at tt the column-end error moves from -0.37 mV to
-   +1.87 mV, with X and R creeping up together. A 30-column copy of the bench at tt, run before
-   the change to the low-clamp reference, traced it to integration error rather than to the
-   circuit. The drift of R falls from 5.2 uV to 0.45 uV per column, and that of the error from
-   8.4 uV to 0.35 uV, once ``chgtol=1e-17 abstol=1e-14 vntol=1e-8`` and a 0.5 ns maximum step
-   are set. The solver makes no difference, the trapezoidal method doubles the drift, and
-   ``reltol=1e-4`` stops the operating point and the transient alike. The kit's sg13_hv model has
-   no gate current, and the switch leakage is far too small. The line bench keeps the default
-   tolerances for now, because the tight setting costs 2.2 times the run time on the longest
-   bench of CI. Its figure therefore overstates the error at the end of the line by up to about
-   2 mV.
 
 Bias current over corners
    The constant-gm reference keeps the consumers' gm within 7 % but its current moves from
