@@ -24,11 +24,11 @@ xrp gp rfb vbp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xrn_dummy gn rfb gn vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp_dummy gp rf gp vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* replica stack at 1:2 with its midpoint servoed to vcom
-* Replica mismatch is what S1 carries during the reset, so the replicas are large: at 1:10 it
-* reached 8.4 uA in a mismatch sample.
-xnrep mid vbn vss vss sg13_hv_nmos w=100u l=0.6u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ half the output NMOS, same 10 um fingers
-xprep mid vbp vdd vdd sg13_hv_pmos w=280u l=0.5u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u  $ half the output PMOS, same 10 um fingers
+* replica stack at 1:1 with its midpoint servoed to vcom
+* Replica mismatch is what S1 carries during the reset, so the replicas are as large as the
+* output devices. In a mismatch sample it reached 8.4 uA at 1:10 and 5.7 uA at 1:2.
+xnrep mid vbn vss vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ copy of the output NMOS
+xprep mid vbp vdd vdd sg13_hv_pmos w=560u l=0.5u ng=56 as=109.4p ad=106.4p ps=601.88u pd=581.28u  $ copy of the output PMOS
 xnref vbn vbn vss vss sg13_hv_nmos w=26u l=0.6u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u  $ sets VBN at 5 uA so that the output runs at 50 uA with its drain at vcom
 xpref vbp vbp vdd vdd sg13_hv_pmos w=56u l=0.5u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  $ diode for VBP, fed by the servo
 xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode

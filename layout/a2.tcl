@@ -11,9 +11,9 @@ snap internal
 # device sizes: type, width per finger, length, fingers
 set size {
     xpout     {pmos 10   0.5 56}
-    xprep     {pmos 10   0.5 28}
+    xprep     {pmos 10   0.5 56}
     xnout     {nmos 10   0.6 20}
-    xnrep     {nmos 10   0.6 10}
+    xnrep     {nmos 10   0.6 20}
     xrp       {pmos 1    0.5 1}
     xrp_dummy {pmos 0.5  0.5 1}
     xrn       {nmos 1    0.6 1}
@@ -258,13 +258,13 @@ mos xnout 68.3 $out_row
 mos xnrep [expr {[prop xnout cx] + [halfwidth xnout] + 2.24 + [halfwidth xnrep]}] $out_row
 
 # replica and refresh row above
-# xpref and xprep wells overlap by 0.6, so the two vdd wells merge.
-mos xprep [expr {14.0 + 1.28 + [halfwidth xprep]}] 60.7
-mos xpref [expr {[prop xprep cx] - [prop xprep xo] - 1.28 + 0.6 - 1.28 - [halfwidth xpref]}] 62.7
-mos xrp 44.5 56.5
-mos xrp_dummy 47.34 56.5
-mos xrn_dummy 59.5 55.5
-mos xrn 62.42 55.5
+# The wells of xprep, xpref and xrp overlap by 0.6, so the vdd wells merge.
+mos xprep [prop xpout cx] 60.7
+mos xpref [expr {[prop xprep cx] + [prop xprep xo] + 1.28 - 0.6 + 1.28 + [halfwidth xpref]}] 62.7
+mos xrp [expr {[prop xpref cx] + [prop xpref xo] + 1.28 - 0.6 + 1.28 + [halfwidth xrp]}] 56.5
+mos xrp_dummy [expr {[prop xrp cx] + 2.84}] 56.5
+mos xrn_dummy [expr {[prop xrp_dummy cx] + 4.34}] 55.5
+mos xrn [expr {[prop xrn_dummy cx] + 2.92}] 55.5
 mos xnref 81.5 60.55
 
 # clamp row pair, lower left
@@ -355,36 +355,48 @@ strap xpref 0 0.3 [expr {[prop xpref w]/2.0-0.3}] [expr {[column xpref 0]-0.15}]
 
 # vbp along the lower gate bars, to the PMOS switch
 set vbp_bus [gate_y xprep b]
-hwire m2 $vbp_bus [column xpref 0] 42.5 0.29
-breakout xrp 0 -0.1 0.1 42.1
-rect m2 42.1 [expr {$vbp_bus-0.145}] 42.5 [expr {[prop xrp cy]+0.1}]
+set vbp_x [expr {[column xrp 0] - 0.78}]
+hwire m2 $vbp_bus [column xprep 0] [expr {$vbp_x+0.2}] 0.29
+breakout xrp 0 -0.1 0.1 [expr {$vbp_x-0.2}]
+rect m2 [expr {$vbp_x-0.2}] [expr {$vbp_bus-0.145}] [expr {$vbp_x+0.2}] [expr {[prop xrp cy]+0.1}]
 
 # PMOS refresh switch and dummy on gp
+# gp leaves the end of the upper xpout bar and runs below the upper row, clear of the gn bar.
+set gp_track 53.2
+set gp_drop [expr {[prop xrp cx] + 1.42}]
 breakout xrp 1 -0.1 0.1 [column xrp_dummy 0]
 breakout xrp_dummy 0 -0.1 0.1 [column xrp 1]
 short xrp_dummy
-rect m2 45.72 [expr {[gate_y xpout t]-0.145}] 46.12 [expr {[prop xrp cy]+0.1}]
+set gp_end [column xpout [prop xpout nf]]
+rect m2 [expr {$gp_end-0.2}] [expr {[gate_y xpout t]-0.145}] [expr {$gp_end+0.2}] [expr {$gp_track+0.2}]
+hwire m2 $gp_track [expr {$gp_end-0.2}] [expr {$gp_drop+0.2}] 0.4
+rect m2 [expr {$gp_drop-0.2}] [expr {$gp_track-0.2}] [expr {$gp_drop+0.2}] [expr {[prop xrp cy]+0.1}]
 
 # NMOS refresh switch and dummy on gn
+set gn_drop [expr {[prop xrn_dummy cx] + 1.46}]
 breakout xrn_dummy 1 -0.1 0.1 [column xrn 0]
 breakout xrn 0 -0.1 0.1 [column xrn_dummy 1]
 short xrn_dummy
-rect m2 60.76 [expr {[gate_y xnout t]-0.145}] 61.16 [expr {[prop xrn cy]+0.1}]
+rect m2 [expr {$gn_drop-0.2}] [expr {[gate_y xnout t]-0.145}] [expr {$gn_drop+0.2}] [expr {[prop xrn cy]+0.1}]
 
 # rf and rfb lines
+# The NMOS pair sits under the vsso trunk, so its gates reach the lines on metal2 alone.
 set rfb_line 59.5
 set rf_line 60.3
-foreach {dev line} {xrp rfb xrp_dummy rf xrn_dummy rfb xrn rf} {
+foreach {dev line} {xrp rfb xrp_dummy rf} {
     set x [prop $dev cx]
     set yl [set ${line}_line]
     via2_pad $x [gate_y $dev t]
     vwire m3 $x [expr {[gate_y $dev t]-0.15}] [expr {$yl+0.15}] 0.4
     via2_pad $x $yl
 }
+foreach {dev line} {xrn_dummy rfb xrn rf} {
+    vwire m2 [prop $dev cx] [expr {[gate_y $dev t]-0.145}] [expr {[set ${line}_line]+0.1}] 0.29
+}
 hwire m2 $rfb_line [expr {[prop xrp cx]-0.2}] [expr {[prop xrn_dummy cx]+0.2}] 0.2
 hwire m2 $rf_line [expr {[prop xrp_dummy cx]-0.2}] [expr {[prop xrn cx]+0.2}] 0.2
-set rfb_pin {43.5 45.5}
-set rf_pin {47.1 49.1}
+set rfb_pin [list [expr {[prop xrp cx]-1.0}] [expr {[prop xrp cx]+1.0}]]
+set rf_pin [list [expr {[prop xrp_dummy cx]-1.0}] [expr {[prop xrp_dummy cx]+1.0}]]
 vwire m3 [prop xrp cx] $rfb_line $top_edge 0.4
 vwire m3 [prop xrp_dummy cx] $rf_line $top_edge 0.4
 
@@ -423,11 +435,11 @@ vwire m3 $mid_x2 [expr {$mid_line+0.3}] [expr {$out_row+0.3}] 0.6
 via2 [expr {$mid_x2-0.2}] [expr {$out_row+0.4}] [expr {$mid_x2+0.2}] [expr {$out_row+4.65}]
 
 # upper-row guard rings joined on metal1
-rect m1 [expr {[prop xpref cx]+[prop xpref xo]+0.5}] 56.0 [expr {[prop xprep cx]-[prop xprep xo]-0.5}] 66.0
-rect m1 [expr {[prop xprep cx]+[prop xprep xo]+0.5}] 56.9 [expr {[prop xrp cx]-[prop xrp xo]-0.5}] 57.4
+rect m1 [expr {[prop xprep cx]+[prop xprep xo]+0.5}] 56.0 [expr {[prop xpref cx]-[prop xpref xo]-0.5}] 66.0
+rect m1 [expr {[prop xpref cx]+[prop xpref xo]+0.5}] 56.9 [expr {[prop xrp cx]-[prop xrp xo]-0.5}] 57.4
 rect m1 [expr {[prop xrp cx]+[prop xrp xo]+0.5}] 55.6 [expr {[prop xrp_dummy cx]-[prop xrp_dummy xo]-0.5}] 56.0
 rect m1 [expr {[prop xrn_dummy cx]+[prop xrn_dummy xo]+0.5}] 56.0 [expr {[prop xrn cx]-[prop xrn xo]-0.5}] 56.3
-rect m1 58.6 [expr {[prop xnout cy]+5.6}] 59.0 [expr {[prop xrn_dummy cy]-[prop xrn_dummy w]/2.0-0.55}]
+rect m1 [expr {[prop xrn_dummy cx]-0.9}] [expr {[prop xnout cy]+5.6}] [expr {[prop xrn_dummy cx]-0.5}] [expr {[prop xrn_dummy cy]-[prop xrn_dummy w]/2.0-0.55}]
 rect m1 [expr {[prop xnout cx]+[prop xnout xo]+0.5}] 45.0 [expr {[prop xnrep cx]-[prop xnrep xo]-0.5}] 47.0
 rect m1 82.0 [expr {[prop xnrep cy]+5.6}] 82.8 [expr {[prop xnref cy]-[prop xnref w]/2.0-0.55}]
 
@@ -515,9 +527,15 @@ hwire m2 $vdd_track [expr {$vdd_drop-0.2}] 81.8 0.4
 vwire m3 [expr {[lindex $vdd_pin 0]+0.5}] $vdd_track $top_edge 1.0
 rect m3 [lindex $vdd_pin 0] [expr {$out_row+6.5}] [lindex $vdd_pin 1] $top_edge
 via2_pad [expr {[lindex $vdd_pin 0]+0.5}] $vdd_track 0.3 0.1 0.1
-rect m1 [expr {[prop xpref cx]+[prop xpref xo]+0.5}] 56.0 [expr {[prop xprep cx]-[prop xprep xo]-0.5}] 66.0
-via via1 m1 m2 14.2 63.0 14.4 65.0 0.06
-via via2 m2 m3 14.2 63.0 14.4 65.0 0.06
+
+# vdd trunk to the upper-row rings
+# The via sits on a metal1 stub above the xprep ring, because a via1 on the ring itself would
+# bring its metal2 too close to the gate bar.
+set top_ring [expr {[prop xprep cy] + [prop xprep w]/2.0 + 0.51}]
+set vdd_x [expr {[lindex $vdd_pin 0]+0.5}]
+rect m1 [expr {$vdd_x-0.3}] $top_ring [expr {$vdd_x+0.3}] [expr {$top_ring+1.7}]
+via via1 m1 m2 [expr {$vdd_x-0.2}] [expr {$top_ring+1.1}] [expr {$vdd_x+0.2}] [expr {$top_ring+1.5}] 0.06
+via via2 m2 m3 [expr {$vdd_x-0.2}] [expr {$top_ring+1.1}] [expr {$vdd_x+0.2}] [expr {$top_ring+1.5}] 0.06
 
 # r
 set r_column 11.5
@@ -630,7 +648,7 @@ rect m1 [expr {[prop xsink cx]+[prop xsink xo]+0.5}] 16.5 [expr {[prop xnb cx]-[
 rect m1 [expr {[prop xnb cx]+[prop xnb xo]+0.5}] 15.4 91.2 16.6
 via via1 m1 m2 90.9 15.6 91.1 16.4 0.06
 via via2 m2 m3 90.9 15.6 91.1 16.4 0.06
-rect m2 [expr {[column xnrep 0]-0.15}] [expr {$out_row-4.8}] [lindex $vss_trunk 1] [expr {$out_row-0.25}]
+rect m2 [expr {[column xnrep 0]-0.15}] [expr {$out_row-4.8}] [expr {max([lindex $vss_trunk 1], [column xnrep [prop xnrep nf]]+0.15)}] [expr {$out_row-0.25}]
 via2 [expr {[lindex $vss_trunk 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vss_trunk 1]-0.1}] [expr {$out_row-0.4}]
 rect m3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] [expr {$out_row-0.4}]
 rect m3 87.8 0 [lindex $vss_trunk 1] 2.0
