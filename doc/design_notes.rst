@@ -101,9 +101,15 @@ S1 current from replica mismatch
    deck, the NMOS threshold term is about seven eighths of its variance. Split, 3 sigma about the
    mean is 4.09 uA (tt), 4.57 uA (ss_cold) and 3.56 uA (ff_hot), so ss_cold is 1.5 % over the 4.5
    uA budget. Through S1's 39.8 ohm and VCOM's 50 ohm that is 0.41 mV, under the 0.45 mV that the
-   DC budget gives this line. Replicas at 1:1 give 3.64 uA at ss_cold (1.20 uA sigma) when the
-   script runs on a copy of a2.sp with them, but they do not fit A2's replica row as drawn.
-   Drawing them is left open.
+   DC budget gives this line.
+
+   The replicas are now 1:1 copies of the output devices (20 and 56 fingers of 10 um), drawn in
+   the same orientation, the PMOS replica in the row above xpout over the same span and the NMOS
+   replica beside xnout. A2 grew from 91.8 um to 100.9 um in width and the amplifier to 36320 um2.
+   ``make refresh-mc`` at commit 6f7a80c reads 3 sigma of 3.28 uA (tt), 3.64 uA (ss_cold) and
+   2.88 uA (ff_hot) split, within the budget at every corner (lumped 4.92 uA at ss_cold). The
+   replicas draw another 25 uA from VDD during the whole line, which the supply current row
+   absorbs.
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were

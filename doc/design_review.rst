@@ -91,14 +91,12 @@ were looked at in all three corners. Finding 13 came from a second review of the
      - The current through S1 at the end of the reset reaches 8.4 uA in a mismatch sample, against
        the 4.5 uA of finding 2.
      - serious
-     - Replicas at 1:2 instead of 1:10, and dummies against the refresh switches' charge. On the
-       extracted amplifier the 30 dc samples of CI read 1.9 uA at most, which meets the ten
-       samples of the test. The schematic spreads wider (5.35 uA at ss_cold) because the kit's
-       3 nm length offset is drawn once for each instance, and the schematic's devices are
-       single instances of many fingers. ``make refresh-mc`` (300 samples a corner, A2's
-       refresh path, split fingers as drawn) reads 3 sigma of 4.57 uA at ss_cold, 1.5 % over the
-       budget and 0.41 mV at the output. Replicas at 1:1 would give 3.64 uA but need A2's replica
-       row redrawn, so the item stays open in ``signoff/pending``.
+     - Replicas at 1:1 instead of 1:10, drawn beside their output devices, and dummies against the
+       refresh switches' charge. The schematic spreads wider than the drawn amplifier because the
+       kit's 3 nm length offset is drawn once for each instance, and the schematic's devices are
+       single instances of many fingers. ``make refresh-mc`` (300 samples a corner, A2's refresh
+       path, split fingers as drawn, commit 6f7a80c) reads 3 sigma of 3.64 uA at ss_cold, 3.28 uA at
+       tt and 2.88 uA at ff_hot.
      - ``dc`` at every corner over 10 samples prints ``s1_current_ua``.
    * - 10
      - As1's trip threshold spreads by 21 mV to 24 mV (3 sigma). A sample whose threshold sits near
