@@ -120,8 +120,13 @@ were looked at in all three corners. Finding 13 came from a second review of the
      - The line bench's column-end error grows from 0.37 mV to 1.87 mV over the line, most of it
        the simulator's charge error on the held nodes.
      - minor
-     - None for the limit, which the figure meets as an upper bound. The model's droop from the
-       leakage run is the figure that describes the circuit.
+     - The drift came from Newton's voltage tolerance on the high-impedance held nodes and from
+       the truncation tolerance that ngspice tightens in any deck with XSPICE devices. Every bench
+       now runs with ``vntol=1e-8`` and ``set xtrtol=7``, which matches a run with tight
+       tolerances and a 0.5 ns step within 3 uV a column, and takes about a third less time. The
+       line reads 0.56 mV at worst, 0.31 mV at the first column and 0.17 mV at the last
+       (``signoff sim signoff/video.toml line --corner tt`` at commit 7f6eca1, extracted
+       amplifier).
      - ``line`` at tt.
    * - 13
      - The level shifters were only run with VDD and VDDC at the same end of their ranges. At slow,
