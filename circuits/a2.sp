@@ -32,7 +32,12 @@ xprep mid vbp vdd vdd sg13_hv_pmos w=560u l=0.5u ng=56 as=109.4p ad=106.4p ps=60
 xnref vbn vbn vss vss sg13_hv_nmos w=26u l=0.6u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u  $ sets VBN at 5 uA so that the output runs at 50 uA with its drain at vcom
 xpref vbp vbp vdd vdd sg13_hv_pmos w=56u l=0.5u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  $ diode for VBP, fed by the servo
 xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode
-xcs servo vss cap_cmim w=25u l=25u  $ 0.94 pF, dominant pole of the servo loop
+* servo loop capacitor with a lead zero
+* Without the zero the loop has almost no phase margin while the refresh switches are open.
+* The triode NMOS in series with the capacitor puts the zero below the crossover.
+xcs servo sz cap_cmim w=25u l=25u  $ 1.88 pF in all, dominant pole of the servo loop
+xcs2 servo sz cap_cmim w=25u l=25u
+xrz sz vdd vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ triode, about 25 to 30 kohm for the zero
 
 * servo amplifier
 * PMOS inputs with an NMOS mirror, so the mirror diode and the servo output sit at

@@ -36,6 +36,7 @@ set size {
     xfs       {pmos 2    2   1}
     xpb       {pmos 2    2   1}
     xnb       {nmos 5.2  0.6 1}
+    xrz       {nmos 1    6   1}
 }
 
 # MIM unit sides in um
@@ -248,6 +249,7 @@ foreach yy [list [expr {$band_bottom - $xcn_cell}] $band_top] {
     }
 }
 mim xcs [dict get $mim_side xcs] 65.3 0.4
+mim xcs2 [dict get $mim_side xcs] 94.1 0.4
 mim xgc [dict get $mim_side xgc] 18.6 0.4
 mim xlc [dict get $mim_side xlc] 38.2 0.4
 
@@ -286,6 +288,7 @@ mos xla 74.5 15.0
 mos xlb 79.12 15.0
 mos xsink 84.0 15.0
 mos xnb 88.5 15.0
+mos xrz 97.8 16.0
 
 # output devices, drains in the upper half
 tie xpout 0
@@ -659,13 +662,29 @@ via2_pad $vss_column 1.0 0.2 0.2 0.06
 via2_pad 91.3 1.0 0.2 0.2 0.06
 stack 58.5 1.1 0
 via2_pad 58.5 1.0 0.2 0.2 0.06
-rect m5 54.4 0.4 65.3 1.8
+rect m5 54.4 0.4 64.3 1.8
 rect m5 34.8 7.5 38.2 9.0
 
 # gh, gl and servo top plates
 hwire m6 12.0 [expr {$gh_column-3.3}] [expr {$gh_column+0.7}] 1.64
 hwire m6 $gl_track [expr {$gh_column-0.7}] [expr {$gh_column+3.3}] 1.64
 hwire m6 13.5 [expr {$servo_column-0.7}] [expr {$servo_column+3.5}] 1.64
+hwire m6 13.5 89.3 95.7 1.64
+
+# sz: loop capacitor bottom plates to the zero resistor
+# The bottom plates join across the gap between xcs and xcs2, which also holds the stack down to xrz.
+set sz_column 92.8
+rect m5 91.5 0.4 94.1 26.6
+breakout xrz 0 -0.1 0.1 $sz_column
+via2_pad $sz_column [prop xrz cy] 0.1 0.1 0.1
+stack $sz_column [prop xrz cy] 0
+tie xrz 1
+rect m1 91.0 15.4 [expr {[prop xrz cx]-[prop xrz xo]-0.5}] 16.6
+
+# zero resistor gate to vdd, from the xpb ring
+rect m1 [expr {[prop xpb cx]+[prop xpb xo]+0.5}] 32.8 [expr {[prop xrz cx]+0.26}] 33.2
+via via1 m1 m2 [expr {[prop xrz cx]-0.2}] 32.8 [expr {[prop xrz cx]+0.2}] 33.2 0.06
+rect m2 [expr {[prop xrz cx]-0.2}] [gate_y xrz t] [expr {[prop xrz cx]+0.2}] 33.2
 
 # pins in the subcircuit's port order, on metal3 at the top or bottom edge
 set pin [dict create \
