@@ -111,6 +111,27 @@ S1 current from replica mismatch
    replicas draw another 25 uA from VDD during the whole line, which the supply current row
    absorbs.
 
+Replica servo oscillating between resets
+   A transient of A2's replica servo on the extracted amplifier, with the refresh switches open
+   as they are for most of each line, showed the servo in a steady oscillation: the replica
+   midpoint swung 310 mV p-p at 10.9 MHz with the 1:2 replicas and 415 mV p-p at 8.0 MHz with the
+   1:1 ones, at tt, and VBP 14 mV and 19 mV p-p. With the switches closed the same loop settled.
+   No bench saw it, because VBP reaches the output gates only through the open refresh switch,
+   and the loop settles again once the refresh closes, well before S1 opens. The cause is a loop
+   with two integrators: the servo's output node on its capacitor, and the replica midpoint, whose
+   pole lies near 100 kHz, with the VBP diode's pole near 8 MHz on top. A schematic loop-gain run
+   (the loop broken at the servo's input) read -1 deg of phase margin at 9.4 MHz at tt with the
+   switches open, and 12 deg with them closed. A larger capacitor alone does not help (10 pF gave
+   27 deg).
+
+   The loop capacitor now has a zero: two 0.94 pF units in parallel, in series with an NMOS in
+   triode (1 um by 6 um, gate on VDD, about 25 to 30 kohm) to VSS. The same schematic run reads 65
+   to 79 deg at tt, ss and ff in both phases, with the crossover at 6 to 12 MHz. On the extracted
+   amplifier a 5 uA, 20 ns kick into the midpoint now settles to 1 mV within 0.13 us with the
+   switches open and 0.16 us with them closed, at tt and ss_cold, and no oscillation remains. A2
+   grew to 120.3 um in width and the amplifier to 38826 um2; the amplifier's own phase margin row
+   is unchanged (60.8 deg at ss_cold).
+
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
    one 52 um and one 32.5 um square. Each is now four equal units (26 um and 16.25 um), which adds

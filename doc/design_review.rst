@@ -6,7 +6,8 @@ it at the worst corner with real loads. Every finding below has a fix in the pla
 that covers it. The last column names what runs today; a test that is not built yet is listed in
 ``signoff/pending``. Findings 8 to 12 come from a review of the first cut, in which every netlist,
 the fixture, the decks and their measurement code were read and the settle and reset waveforms
-were looked at in all three corners. Finding 13 came from a second review of the plan.
+were looked at in all three corners. Finding 13 came from a second review of the plan, and
+finding 14 from a transient of the replica servo on its own after the replicas were drawn at 1:1.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +139,15 @@ were looked at in all three corners. Finding 13 came from a second review of the
        and VDDC 1.08 V, each output into 3 pF: 3.75 ns against 10 ns
        (``signoff sim signoff/video.toml shifter --corner ss_cold --at vdd=3.6 --at vddc=1.08``,
        schematic).
+   * - 14
+     - With the refresh switches open, for most of each line, A2's replica servo oscillates: 415 mV
+       p-p at 8 MHz on the replica midpoint at tt (extracted amplifier, 1:1 replicas), from two
+       integrators in its loop. No bench saw it, since the loop settles again once the refresh
+       closes.
+     - serious
+     - A zero in the loop capacitor's branch, a triode NMOS under a capacitor doubled to 1.88 pF:
+       65 to 79 deg of phase margin in a schematic loop-gain run at tt, ss and ff with the switches
+       open and closed.
+     - A transient of the servo on the extracted amplifier at tt and ss_cold, with a kick on the
+       midpoint and a step on VCOM, in both phases (a design run, not kept). ``dc`` at every
+       corner covers the servo's settling within the reset.
