@@ -117,9 +117,9 @@ Replica servo oscillating between resets
    midpoint swung 310 mV p-p at 10.9 MHz with the 1:2 replicas and 415 mV p-p at 8.0 MHz with the
    1:1 ones, at tt, and VBP 14 mV and 19 mV p-p. With the switches closed the same loop settled.
    No bench saw it, because VBP reaches the output gates only through the open refresh switch,
-   and the loop settles again once the refresh closes, well before S1 opens. The cause is a loop
-   with two integrators: the servo's output node on its capacitor, and the replica midpoint, whose
-   pole lies near 100 kHz, with the VBP diode's pole near 8 MHz on top. A schematic loop-gain run
+   and the loop settles again once the refresh closes, well before S1 opens. The loop has three
+   poles within its bandwidth: the servo's output node on its capacitor near 10 kHz, the replica
+   midpoint near 1.5 MHz and the VBP diode near 8 MHz, which leave no phase at the crossover. A schematic loop-gain run
    (the loop broken at the servo's input) read -1 deg of phase margin at 9.4 MHz at tt with the
    switches open, and 12 deg with them closed. A larger capacitor alone does not help (10 pF gave
    27 deg).

@@ -141,8 +141,8 @@ finding 14 from a transient of the replica servo on its own after the replicas w
        schematic).
    * - 14
      - With the refresh switches open, for most of each line, A2's replica servo oscillates: 415 mV
-       p-p at 8 MHz on the replica midpoint at tt (extracted amplifier, 1:1 replicas), from two
-       integrators in its loop. No bench saw it, since the loop settles again once the refresh
+       p-p at 8 MHz on the replica midpoint at tt (extracted amplifier, 1:1 replicas), from three
+       poles within its loop bandwidth. No bench saw it, since the loop settles again once the refresh
        closes.
      - serious
      - A zero in the loop capacitor's branch, a triode NMOS under a capacitor doubled to 1.88 pF:
