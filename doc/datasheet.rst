@@ -106,7 +106,7 @@ The limits are those of the specification: settling 250 ns, DC error 5 mV, outpu
 VDD - 0.2 V at 3.0 V, phase margin 55 deg, peak current 1.5 mA and 30 times A2's quiescent
 current, supply current 1.7 mA, INL 1 LSB and DNL 0.5 LSB, model settling within 15 % of the
 transistors. The project's own rows add a sample-phase crossover of 16 MHz or more and a level
-shifter delay of 10 ns or less. Every bench runs with SPICE's truncation tolerance and a
+shifter delay of 10 ns or less. The transient benches run with SPICE's truncation tolerance and a
 voltage tolerance of 10 nV, which keeps the simulator's charge error on the held nodes X and R
 out of the line's column error (see the design notes, "Line drift and simulator tolerances").
 

@@ -358,8 +358,13 @@ Line drift and simulator tolerances
    SPICE's default. ``set xtrtol=7`` puts the default back. Second, X and R are high-impedance
    nodes, and Newton stops on them once they move by less than vntol (1 uV) plus the relative
    tolerance in one iteration; the residue it leaves is what accumulated over the line. With
-   ``vntol=1e-8`` it is gone. Both are set for every bench in the ``[spice]`` table of
-   ``signoff/video.toml``.
+   ``vntol=1e-8`` it is gone. xtrtol is set for every bench in the ``[spice]`` table of
+   ``signoff/video.toml``, and vntol in the ``.option`` line of each transient deck that holds X
+   and R (line, function, dc, range, settle, slew and startup). The first CI run had vntol in the
+   ``[spice]`` table too, and there the model bench's loop-gain deck lost its operating point at
+   ss_cold: gmin and source stepping both failed on the 1 Gohm paths that hold A2's gates, and
+   the transient operating point stopped with a timestep too small. That deck runs only AC, so it
+   keeps the default vntol (23 s against 2 min 23 s before it failed, run by hand on the CI's deck).
 
    On the first 30 columns of the line at tt, with the extracted amplifier, four runs side by
    side gave:
