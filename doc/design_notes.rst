@@ -363,8 +363,9 @@ Line drift and simulator tolerances
    and R (line, function, dc, range, settle, slew and startup). The first CI run had vntol in the
    ``[spice]`` table too, and there the model bench's loop-gain deck lost its operating point at
    ss_cold: gmin and source stepping both failed on the 1 Gohm paths that hold A2's gates, and
-   the transient operating point stopped with a timestep too small. That deck runs only AC, so it
-   keeps the default vntol (23 s against 2 min 23 s before it failed, run by hand on the CI's deck).
+   the transient operating point stopped with a timestep too small. Run by hand on that run's deck, it
+   solved in 23 s without the option and failed after 2 min 23 s with it. The deck runs only AC,
+   so it keeps the default vntol.
 
    On the first 30 columns of the line at tt, with the extracted amplifier, four runs side by
    side gave:
