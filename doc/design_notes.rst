@@ -192,6 +192,10 @@ Device voltages
      VSS while the refresh is open, and the PMOS gate node that it sits on rises to 3.56 V
      when A2 turns its PMOS off during a falling step. It is within the supply and above the
      3.3 V rating, as the architecture expects of every device whose gate swings the supply.
+   * A2's servo zero resistor (xrz) has its gate on VDD and its source on VSS, so it holds the
+     whole supply, 3.60 V at ff_hot, for as long as the channel is powered (settle bench at
+     ff_hot in the CI run of be02dc4). That is within the supply and 0.3 V above the rating, the
+     same stress as a switch gate that is on.
 
    The other blocks stay below 3.45 V (string switches 3.43 V, A2's output PMOS 3.27 V drain to
    source, A1 3.05 V, the bias 2.62 V).
@@ -266,7 +270,8 @@ Offset of the drawn amplifier
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst
    column reads 0.31 mV (tt), 0.28 mV (ss_cold) and 0.42 mV (ff_hot) on the schematic amplifier,
-   and 0.58 mV, 0.45 mV and 0.64 mV on the extracted one in CI, because the drop across S1
+   and 0.58 mV, 0.45 mV and 0.64 mV on the extracted one in CI (0.41 mV, 0.43 mV and 0.43 mV in
+   the CI run of be02dc4, with the 1:1 replicas and the new tolerances), because the drop across S1
    that Cfb keeps is only the imbalance current times 40 ohm. The nearest slips of the channel's
    switch order were tried on the function bench, all on the schematic amplifier with the dummies
    on R: S1 freed with the refresh, two clocks early (3.27 mV tt, 2.05 mV ss_cold, 4.08 mV
@@ -454,6 +459,19 @@ which is the gate drive that A2's two devices need at an output of 2.7 V.
 
 Open points
 -----------
+
+Start-up with the servo's lead zero
+   The lead zero doubled the servo's capacitor, and the servo amplifier's 1 uA tail now slews it
+   at about 0.66 V/us. After a 1 us supply ramp at ss_cold the bias comes up last, the servo node
+   leaves 0 V only at about 1.9 us, and at the end of the first refresh (3.0 us) it is still
+   0.1 V short of its level, with the replica midpoint near 0 V. The first column of that line
+   then reads 3.82 mV against 0.25 mV before the change (row ``startup``, CI run of be02dc4,
+   extracted amplifier), within the 5 mV limit. The 20 us ramp and the other corners stay below
+   0.5 mV. A 2 uA tail (the tail PMOS at 4 um) brings the fast ramp back to 0.26 mV at ss_cold
+   and keeps 59 to 76 deg of servo phase margin in the schematic loop-gain run, but with it the
+   amplifier bench's operating point at tt fell to a railed state (R at 0.21 V, OUT at 3.15 V)
+   after gmin and source stepping failed, so it was not kept. The tail and the start-up of the
+   servo are open.
 
 Bias current over corners
    The constant-gm reference keeps the consumers' gm within 7 % but its current moves from

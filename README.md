@@ -23,7 +23,7 @@ VCOM - 1.25 V.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit fdcbabc
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit be02dc4
 (`signoff run` on `signoff/video.toml` and `signoff/amplifier.toml`). The amplifier runs as its
 extracted layout (capacitance only) in every transistor bench, and the other blocks run as
 schematics with estimated wire loads. INL, DNL and the model's settling come from the Python
@@ -37,24 +37,24 @@ row from the same run.
 
 | row | limit | worst | corner | view | bench | status |
 |---|---|---|---|---|---|---|
-| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 133.8 ns | ff_hot | extracted amplifier | settle | met |
-| the same step over 5 mismatch samples (own row) | 250 ns | 136.1 ns | ff_hot, sample 2 | extracted amplifier | settle | met |
-| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.91 mV | ff_hot, sample 6 | extracted amplifier | dc | met |
+| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 134.1 ns | ff_hot | extracted amplifier | settle | met |
+| the same step over 5 mismatch samples (own row) | 250 ns | 140.5 ns | ff_hot, sample 4 | extracted amplifier | settle | met |
+| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.80 mV | ff_hot, sample 10 | extracted amplifier | dc | met |
 | lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | extracted amplifier | range | met |
 | highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | extracted amplifier | range | met |
 | phase margin, sample phase, codes 64, 512, 960 | 55 deg | 71.1 deg | ff_hot | extracted amplifier | loop | met |
 | sample-phase crossover, lowest of the three codes (own row) | 16 MHz | 20.6 MHz | ss_cold | extracted amplifier | loop | met |
-| phase margin, A1 in unity gain during the reset | 55 deg | 80.4 deg | ss_cold | extracted amplifier | loop | met |
+| phase margin, A1 in unity gain during the reset | 55 deg | 86.4 deg | ss_cold | extracted amplifier | loop | met |
 | phase margin of the amplifier alone, panel load, feedback of one half (own row) | 55 deg | 60.8 deg | ss_cold | extracted | amp_loop | met |
-| peak output current | 1.5 mA | 2.22 mA | tt | extracted amplifier | slew | met |
-| peak current over A2's quiescent current | 30 | 43.2 | tt | extracted amplifier | slew | met |
-| supply current over a 52 us line | 1.7 mA | 0.677 mA | tt | extracted amplifier | line | met |
-| worst column-end error over a 52 us line | 5 mV | 1.91 mV | tt | extracted amplifier | line | met |
-| worst column-end error, 12 columns across segment edges | 5 mV | 0.70 mV | ff_hot | extracted amplifier | function | met |
-| first column after supply ramps of 1 us and 20 us | 5 mV | 0.55 mV | ff_hot | extracted amplifier | startup | met |
+| peak output current | 1.5 mA | 2.21 mA | tt | extracted amplifier | slew | met |
+| peak current over A2's quiescent current | 30 | 43.0 | tt | extracted amplifier | slew | met |
+| supply current over a 52 us line | 1.7 mA | 0.703 mA | tt | extracted amplifier | line | met |
+| worst column-end error over a 52 us line | 5 mV | 0.375 mV | tt | extracted amplifier | line | met |
+| worst column-end error, 12 columns across segment edges | 5 mV | 0.57 mV | ff_hot | extracted amplifier | function | met |
+| first column after supply ramps of 1 us and 20 us | 5 mV | 3.82 mV | ss_cold | extracted amplifier | startup | met |
 | INL over all 1024 codes, endpoint line | 1 LSB | 0.326 LSB | ff_hot, sample 17 | model, schematic string and MDAC | linearity | met |
 | DNL over all 1024 codes | 0.5 LSB | 0.0157 LSB | ss_cold, sample 15 | model, schematic string and MDAC | linearity | met |
-| model settling time against the transistors | 15 % | 3.03 % | ff_hot | model and extracted amplifier | model | met |
+| model settling time against the transistors | 15 % | 2.76 % | ff_hot | model and extracted amplifier | model | met |
 | sequencer bench against its reference model | 0 failures | 0 | | RTL, Icarus | logic | met |
 | outputs unknown after the release of RST_N | 0 | 0 | | RTL, Icarus | logic | met |
 | routing violations after the stock OpenROAD flow | 0 | 0 | | routed sequencer | flow | met |
@@ -67,30 +67,37 @@ row from the same run.
 `signoff` writes "met on the schematic" for the rows of a configuration of kind models whatever
 netlist the cells come from; the view column above says which netlist each bench simulated.
 
-The stretch rows read 133.8 ns against 180 ns and 1.91 mV against 2 mV, both met. The supply
+The stretch rows read 134.1 ns against 180 ns and 1.80 mV against 2 mV, both met. The supply
 current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL, which
 draws no current, so only the level shifters' share of the logic supply is in that figure; the
 flow's power report gives the sequencer 68.3 uW at 20 MHz (default activity), and the datasheet
 puts the two side by side. The model bench estimates the output noise at 142 uV to 182 uV rms over
 the corners, from .noise and kT/C.
 
-The line's column-end error rises over the line from its first column. Most of that rise is
-integration error of the simulator on the held nodes, as doc/design_notes.rst explains, so the
-figure overstates the error.
+The line's column-end error reads 0.31 mV at the first column and 0.17 mV at the last, so the
+line holds its level. Earlier runs read a rise to 1.9 mV over the line, which was the simulator's,
+not the circuit's: every bench now runs with SPICE's truncation tolerance and the transient decks
+with a voltage tolerance of 10 nV, as doc/design_notes.rst explains ("Line drift and simulator
+tolerances").
 
 At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot in this
-run (extracted amplifier) the level shifter reads 4.03 V gate to drain in a kick of under 0.5 ns
-per edge, As1 3.62 V drain to source and A2 3.55 V; every other block stays below 3.45 V.
-doc/design_notes.rst gives the reason for each figure above the supply, and the datasheet states
-them with the others above the kit's 3.3 V rating.
+run (extracted amplifier) the level shifter reads 4.01 V gate to drain in a kick of under 0.5 ns
+per edge, As1 3.62 V drain to source, and A2 3.60 V gate to source on the servo's zero resistor,
+whose gate sits on VDD. Every other block stays below 3.4 V. doc/design_notes.rst gives the reason
+for each figure above the rating, and the datasheet states them.
 
-The S1 current at the end of the reset read at most 1.89 uA over the 30 dc samples of this run
-(extracted amplifier), within the 4.5 uA budget. `make refresh-mc`, run at commit faa669a,
-simulates A2's refresh path alone from its schematic devices over 300 fixed-seed samples a corner:
-with the fingers split as the layout draws them, 3 sigma is 4.57 uA at ss_cold, 1.5 % over the
-budget (0.41 mV at the output), so the item stays open in `signoff/pending`. The schematic spreads
-wider than the layout because the kit draws its 3 nm length offset once for each instance, and the
+The S1 current at the end of the reset read at most 1.44 uA over the 30 dc samples of this run
+(extracted amplifier), within the 4.5 uA budget. A2's replicas are 1:1 copies of its output
+devices. `make refresh-mc`, run at commit 6f7a80c, simulates A2's refresh path alone over 300
+fixed-seed samples a corner: with the fingers split as the layout draws them, 3 sigma is 3.64 uA
+at ss_cold, 3.28 uA at tt and 2.88 uA at ff_hot. The schematic spreads wider than the layout
+(4.92 uA at ss_cold) because the kit draws its 3 nm length offset once for each instance, and the
 schematic writes each device as one instance of many fingers.
+
+The start-up row reads 3.82 mV at ss_cold after the 1 us supply ramp, against 0.25 mV before the
+replica servo got its lead zero: the servo's doubled capacitor takes longer to charge from the late
+bias, and the first refresh ends before it has settled. doc/design_notes.rst gives the figures and
+the remedy that was tried.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
@@ -170,16 +177,13 @@ amplifier's extraction does not cover, so all of them stay in `circuits/channel.
 `.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
 It prints its wall time and the core count at the end.
 
-The fresh-clone run of commit fdcbabc took 1751 s on 8 cores, with nothing else running, and ended
+The fresh-clone run of commit be02dc4 took 1370 s on 8 cores, with nothing else running, and ended
 SIGNOFF PASS on `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml` (the one listed
 miss of the faults, below `signoff/pending`). The line bench is the longest single run: it started
-7.9 minutes into the video run and took 18.1 minutes, and the faults took 2.8 minutes after it. A
-second fresh-clone run, of commit eae4c93 (docs, the datasheet script and the pending list
-changed), gave the same values.csv but took 2359 s, also with nothing else running: every bench ran
-about 30 % slower (a dc sample 127 s against 97 s, the line bench 24.5 minutes), which points to
-the machine's speed moved between the two runs, and the 30-minute aim holds in one of them only.
-Earlier runs took 2301 s to 2582 s, when CLK was an analog pulse whose four breakpoints a period
-made the line bench 26 to 28 minutes long in those runs; CLK is now a digital source that reaches
-only the sequencer's RTL. signoff starts the benches in the order of the rows, so the dc samples
-run before the line bench; its time-out is 45 minutes. On two cores the whole run should take well
-over an hour; that was not measured.
+7.3 minutes into the video run, once the 30 dc samples had gone through (signoff starts the
+benches in the order of the rows), and took 12.8 minutes; the faults took 2.4 minutes after it.
+Runs before the simulator tolerances changed took 1751 s to 2582 s, with the line bench at 18 to 28
+minutes, and one of them (2359 s) ran every bench about 30 % slower than another of the same
+commit's benches, so the machine's speed moves by that much between runs. The line bench's
+time-out is 45 minutes. On two cores the whole run should take over an hour; that was not
+measured.
