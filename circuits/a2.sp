@@ -35,9 +35,8 @@ xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * servo loop capacitor with a lead zero
 * Without the zero the loop has almost no phase margin while the refresh switches are open.
 * The triode NMOS in series with the capacitor puts the zero below the crossover.
-xcs servo sz cap_cmim w=25u l=25u  $ 1.88 pF in all, dominant pole of the servo loop
-xcs2 servo sz cap_cmim w=25u l=25u
-xrz sz vdd vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ triode, about 25 to 30 kohm for the zero
+xcs servo sz cap_cmim w=25u l=25u  $ 0.94 pF, dominant pole of the servo loop, small enough that the servo settles within the first reset after power-up
+xrz sz vdd vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ triode, about 35 to 40 kohm for the zero
 
 * servo amplifier
 * PMOS inputs with an NMOS mirror, so the mirror diode and the servo output sit at

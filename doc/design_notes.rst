@@ -124,13 +124,26 @@ Replica servo oscillating between resets
    switches open, and 12 deg with them closed. A larger capacitor alone does not help (10 pF gave
    27 deg).
 
-   The loop capacitor now has a zero: two 0.94 pF units in parallel, in series with an NMOS in
-   triode (1 um by 6 um, gate on VDD, about 25 to 30 kohm) to VSS. The same schematic run reads 65
-   to 79 deg at tt, ss and ff in both phases, with the crossover at 6 to 12 MHz. On the extracted
-   amplifier a 5 uA, 20 ns kick into the midpoint now settles to 1 mV within 0.13 us with the
-   switches open and 0.16 us with them closed, at tt and ss_cold, and no oscillation remains. A2
-   grew to 120.3 um in width and the amplifier to 38826 um2; the amplifier's own phase margin row
-   is unchanged (60.8 deg at ss_cold).
+   The loop capacitor now has a zero: the 0.94 pF unit is in series with an NMOS in triode (1 um
+   by 8 um, gate on VDD, about 35 to 40 kohm) to VSS. The schematic loop-gain run reads 48 to 49
+   deg with the switches open and 60 to 64 deg with them closed, at tt, ss and ff, with the
+   crossover at 9 to 16 MHz. On the extracted amplifier a 5 uA, 20 ns kick into the midpoint now
+   settles to 1 mV within 0.10 us with the switches open and 0.11 us with them closed, and a 10 mV
+   step on VCOM within 0.17 us, at tt and ss_cold, and no oscillation remains. The amplifier's own
+   phase margin row is unchanged (60.8 deg at ss_cold), and the amplifier covers 36713 um2.
+
+Start-up with the servo's lead zero
+   The lead zero was first drawn with the servo's capacitor doubled to 1.88 pF and a 1 um by 6 um
+   triode NMOS, which gave 65 to 79 deg of servo phase margin. The servo amplifier's 1 uA tail
+   then slewed that capacitor at about 0.66 V/us. After a 1 us supply ramp at ss_cold the bias
+   comes up last, the servo node left 0 V only at about 1.9 us, and at the end of the first
+   refresh (3.0 us) it was still 0.1 V short of its level, with the replica midpoint near 0 V. The
+   first column of that line read 3.82 mV against 0.25 mV before the change (row ``startup``, CI
+   run of be02dc4, extracted amplifier). A 2 uA tail brought it back to 0.26 mV, but with it the
+   amplifier bench's operating point at tt fell to a railed state (R at 0.21 V, OUT at 3.15 V)
+   after gmin and source stepping failed. The capacitor is now the single 0.94 pF unit again, with
+   a longer triode NMOS for the zero, and the fast ramp at ss_cold reads 0.28 mV
+   (``signoff sim signoff/video.toml startup --corner ss_cold``, extracted amplifier).
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
@@ -459,19 +472,6 @@ which is the gate drive that A2's two devices need at an output of 2.7 V.
 
 Open points
 -----------
-
-Start-up with the servo's lead zero
-   The lead zero doubled the servo's capacitor, and the servo amplifier's 1 uA tail now slews it
-   at about 0.66 V/us. After a 1 us supply ramp at ss_cold the bias comes up last, the servo node
-   leaves 0 V only at about 1.9 us, and at the end of the first refresh (3.0 us) it is still
-   0.1 V short of its level, with the replica midpoint near 0 V. The first column of that line
-   then reads 3.82 mV against 0.25 mV before the change (row ``startup``, CI run of be02dc4,
-   extracted amplifier), within the 5 mV limit. The 20 us ramp and the other corners stay below
-   0.5 mV. A 2 uA tail (the tail PMOS at 4 um) brings the fast ramp back to 0.26 mV at ss_cold
-   and keeps 59 to 76 deg of servo phase margin in the schematic loop-gain run, but with it the
-   amplifier bench's operating point at tt fell to a railed state (R at 0.21 V, OUT at 3.15 V)
-   after gmin and source stepping failed, so it was not kept. The tail and the start-up of the
-   servo are open.
 
 Bias current over corners
    The constant-gm reference keeps the consumers' gm within 7 % but its current moves from

@@ -145,9 +145,10 @@ finding 14 from a transient of the replica servo on its own after the replicas w
        poles within its loop bandwidth. No bench saw it, since the loop settles again once the refresh
        closes.
      - serious
-     - A zero in the loop capacitor's branch, a triode NMOS under a capacitor doubled to 1.88 pF:
-       65 to 79 deg of phase margin in a schematic loop-gain run at tt, ss and ff with the switches
-       open and closed.
+     - A zero in the loop capacitor's branch, a triode NMOS of about 35 to 40 kohm under the
+       0.94 pF capacitor: 48 to 64 deg of phase margin in a schematic loop-gain run at tt, ss and
+       ff with the switches open and closed. A doubled capacitor gave more margin but left the
+       servo unsettled at the end of the first reset after a fast power-up at ss_cold.
      - A transient of the servo on the extracted amplifier at tt and ss_cold, with a kick on the
-       midpoint and a step on VCOM, in both phases (a design run, not kept). ``dc`` at every
-       corner covers the servo's settling within the reset.
+       midpoint and a step on VCOM, in both phases (a design run, not kept). ``dc`` and
+       ``startup`` at every corner cover the servo's settling within the reset.

@@ -36,7 +36,7 @@ set size {
     xfs       {pmos 2    2   1}
     xpb       {pmos 2    2   1}
     xnb       {nmos 5.2  0.6 1}
-    xrz       {nmos 1    6   1}
+    xrz       {nmos 1    8   1}
 }
 
 # MIM unit sides in um
@@ -249,7 +249,6 @@ foreach yy [list [expr {$band_bottom - $xcn_cell}] $band_top] {
     }
 }
 mim xcs [dict get $mim_side xcs] 65.3 0.4
-mim xcs2 [dict get $mim_side xcs] 94.1 0.4
 mim xgc [dict get $mim_side xgc] 18.6 0.4
 mim xlc [dict get $mim_side xlc] 38.2 0.4
 
@@ -288,7 +287,7 @@ mos xla 74.5 15.0
 mos xlb 79.12 15.0
 mos xsink 84.0 15.0
 mos xnb 88.5 15.0
-mos xrz 97.8 16.0
+mos xrz 98.8 16.0
 
 # output devices, drains in the upper half
 tie xpout 0
@@ -669,10 +668,9 @@ rect m5 34.8 7.5 38.2 9.0
 hwire m6 12.0 [expr {$gh_column-3.3}] [expr {$gh_column+0.7}] 1.64
 hwire m6 $gl_track [expr {$gh_column-0.7}] [expr {$gh_column+3.3}] 1.64
 hwire m6 13.5 [expr {$servo_column-0.7}] [expr {$servo_column+3.5}] 1.64
-hwire m6 13.5 89.3 95.7 1.64
 
-# sz: loop capacitor bottom plates to the zero resistor
-# The bottom plates join across the gap between xcs and xcs2, which also holds the stack down to xrz.
+# sz: loop capacitor bottom plate to the zero resistor
+# A Metal5 tab on the plate's right edge holds the stack down to xrz.
 set sz_column 92.8
 rect m5 91.5 0.4 94.1 26.6
 breakout xrz 0 -0.1 0.1 $sz_column

@@ -142,7 +142,7 @@ As1 (the slew boost), A1 (flipped, with its common-centroid input pair and a gua
 offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with their
 replicas beside them, the level-shift capacitors next to their gate nodes, in a guard ring).
 The blocks are wired in one channel below the row and one above it, and the ports are labelled
-on metal in the schematic's order. It covers about 39000 um2. `signoff run signoff/amplifier.toml`
+on metal in the schematic's order. It covers about 37000 um2. `signoff run signoff/amplifier.toml`
 checks DRC and LVS, extracts its capacitance and runs the loop bench on the amplifier alone.
 `make plots` draws the picture from the built GDS with `doc/plot_layout.py`.
 
