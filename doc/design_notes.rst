@@ -207,7 +207,7 @@ Device voltages
      3.3 V rating, as the architecture expects of every device whose gate swings the supply.
    * A2's servo zero resistor (xrz) has its gate on VDD and its source on VSS, so it holds the
      whole supply, 3.60 V at ff_hot, for as long as the channel is powered (settle bench at
-     ff_hot in the CI run of be02dc4). That is within the supply and 0.3 V above the rating, the
+     ff_hot in the CI run of b2ab37a). That is within the supply and 0.3 V above the rating, the
      same stress as a switch gate that is on.
 
    The other blocks stay below 3.45 V (string switches 3.43 V, A2's output PMOS 3.27 V drain to
@@ -284,7 +284,7 @@ Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst
    column reads 0.31 mV (tt), 0.28 mV (ss_cold) and 0.42 mV (ff_hot) on the schematic amplifier,
    and 0.58 mV, 0.45 mV and 0.64 mV on the extracted one in CI (0.41 mV, 0.43 mV and 0.43 mV in
-   the CI run of be02dc4, with the 1:1 replicas and the new tolerances), because the drop across S1
+   the CI run of b2ab37a, with the 1:1 replicas and the new tolerances), because the drop across S1
    that Cfb keeps is only the imbalance current times 40 ohm. The nearest slips of the channel's
    switch order were tried on the function bench, all on the schematic amplifier with the dummies
    on R: S1 freed with the refresh, two clocks early (3.27 mV tt, 2.05 mV ss_cold, 4.08 mV

@@ -125,9 +125,8 @@ finding 14 from a transient of the replica servo on its own after the replicas w
        the truncation tolerance that ngspice tightens in any deck with XSPICE devices. The transient
        benches now run with ``vntol=1e-8`` and ``set xtrtol=7``, which matches a run with tight
        tolerances and a 0.5 ns step within 3 uV a column, and takes about a third less time. The
-       line reads 0.56 mV at worst, 0.31 mV at the first column and 0.17 mV at the last
-       (``signoff sim signoff/video.toml line --corner tt`` at commit 7f6eca1, extracted
-       amplifier).
+       line reads 0.37 mV at worst in the CI run of b2ab37a (extracted amplifier), against 1.91 mV
+       before.
      - ``line`` at tt.
    * - 13
      - The level shifters were only run with VDD and VDDC at the same end of their ranges. At slow,

@@ -23,7 +23,7 @@ VCOM - 1.25 V.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit be02dc4
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit b2ab37a
 (`signoff run` on `signoff/video.toml` and `signoff/amplifier.toml`). The amplifier runs as its
 extracted layout (capacitance only) in every transistor bench, and the other blocks run as
 schematics with estimated wire loads. INL, DNL and the model's settling come from the Python
@@ -38,8 +38,8 @@ row from the same run.
 | row | limit | worst | corner | view | bench | status |
 |---|---|---|---|---|---|---|
 | settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 134.1 ns | ff_hot | extracted amplifier | settle | met |
-| the same step over 5 mismatch samples (own row) | 250 ns | 140.5 ns | ff_hot, sample 4 | extracted amplifier | settle | met |
-| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.80 mV | ff_hot, sample 10 | extracted amplifier | dc | met |
+| the same step over 5 mismatch samples (own row) | 250 ns | 141.2 ns | ff_hot, sample 4 | extracted amplifier | settle | met |
+| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.79 mV | ff_hot, sample 6 | extracted amplifier | dc | met |
 | lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | extracted amplifier | range | met |
 | highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | extracted amplifier | range | met |
 | phase margin, sample phase, codes 64, 512, 960 | 55 deg | 71.1 deg | ff_hot | extracted amplifier | loop | met |
@@ -49,9 +49,9 @@ row from the same run.
 | peak output current | 1.5 mA | 2.21 mA | tt | extracted amplifier | slew | met |
 | peak current over A2's quiescent current | 30 | 43.0 | tt | extracted amplifier | slew | met |
 | supply current over a 52 us line | 1.7 mA | 0.703 mA | tt | extracted amplifier | line | met |
-| worst column-end error over a 52 us line | 5 mV | 0.375 mV | tt | extracted amplifier | line | met |
+| worst column-end error over a 52 us line | 5 mV | 0.374 mV | tt | extracted amplifier | line | met |
 | worst column-end error, 12 columns across segment edges | 5 mV | 0.57 mV | ff_hot | extracted amplifier | function | met |
-| first column after supply ramps of 1 us and 20 us | 5 mV | 3.82 mV | ss_cold | extracted amplifier | startup | met |
+| first column after supply ramps of 1 us and 20 us | 5 mV | 0.49 mV | ff_hot | extracted amplifier | startup | met |
 | INL over all 1024 codes, endpoint line | 1 LSB | 0.326 LSB | ff_hot, sample 17 | model, schematic string and MDAC | linearity | met |
 | DNL over all 1024 codes | 0.5 LSB | 0.0157 LSB | ss_cold, sample 15 | model, schematic string and MDAC | linearity | met |
 | model settling time against the transistors | 15 % | 2.76 % | ff_hot | model and extracted amplifier | model | met |
@@ -67,7 +67,7 @@ row from the same run.
 `signoff` writes "met on the schematic" for the rows of a configuration of kind models whatever
 netlist the cells come from; the view column above says which netlist each bench simulated.
 
-The stretch rows read 134.1 ns against 180 ns and 1.80 mV against 2 mV, both met. The supply
+The stretch rows read 134.1 ns against 180 ns and 1.79 mV against 2 mV, both met. The supply
 current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL, which
 draws no current, so only the level shifters' share of the logic supply is in that figure; the
 flow's power report gives the sequencer 68.3 uW at 20 MHz (default activity), and the datasheet
@@ -86,7 +86,7 @@ per edge, As1 3.62 V drain to source, and A2 3.60 V gate to source on the servo'
 whose gate sits on VDD. Every other block stays below 3.4 V. doc/design_notes.rst gives the reason
 for each figure above the rating, and the datasheet states them.
 
-The S1 current at the end of the reset read at most 1.44 uA over the 30 dc samples of this run
+The S1 current at the end of the reset read at most 1.56 uA over the 30 dc samples of this run
 (extracted amplifier), within the 4.5 uA budget. A2's replicas are 1:1 copies of its output
 devices. `make refresh-mc`, run at commit 6f7a80c, simulates A2's refresh path alone over 300
 fixed-seed samples a corner: with the fingers split as the layout draws them, 3 sigma is 3.64 uA
@@ -94,10 +94,11 @@ at ss_cold, 3.28 uA at tt and 2.88 uA at ff_hot. The schematic spreads wider tha
 (4.92 uA at ss_cold) because the kit draws its 3 nm length offset once for each instance, and the
 schematic writes each device as one instance of many fingers.
 
-The start-up row reads 3.82 mV at ss_cold after the 1 us supply ramp, against 0.25 mV before the
-replica servo got its lead zero: the servo's doubled capacitor takes longer to charge from the late
-bias, and the first refresh ends before it has settled. doc/design_notes.rst gives the figures and
-the remedy that was tried.
+A2's replica servo has a lead zero (a triode NMOS under its loop capacitor), because it oscillated
+while the refresh switches were open. A first version with the capacitor doubled left the servo
+unsettled at the end of the first reset after a fast power-up at ss_cold (3.82 mV at the startup
+row in the CI run of be02dc4); with the single capacitor that row reads 0.28 mV at ss_cold.
+doc/design_notes.rst gives the figures.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
@@ -177,13 +178,13 @@ amplifier's extraction does not cover, so all of them stay in `circuits/channel.
 `.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
 It prints its wall time and the core count at the end.
 
-The fresh-clone run of commit be02dc4 took 1370 s on 8 cores, with nothing else running, and ended
+The fresh-clone run of commit b2ab37a took 1190 s on 8 cores, with nothing else running, and ended
 SIGNOFF PASS on `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml` (the one listed
 miss of the faults, below `signoff/pending`). The line bench is the longest single run: it started
-7.3 minutes into the video run, once the 30 dc samples had gone through (signoff starts the
-benches in the order of the rows), and took 12.8 minutes; the faults took 2.4 minutes after it.
-Runs before the simulator tolerances changed took 1751 s to 2582 s, with the line bench at 18 to 28
-minutes, and one of them (2359 s) ran every bench about 30 % slower than another of the same
-commit's benches, so the machine's speed moves by that much between runs. The line bench's
-time-out is 45 minutes. On two cores the whole run should take over an hour; that was not
-measured.
+6.3 minutes into the video run, once the 30 dc samples had gone through (signoff starts the
+benches in the order of the rows), and took 10.8 minutes; the faults took 2.4 minutes after it.
+The run of be02dc4 before it took 1370 s. Runs before the simulator tolerances changed took 1751 s
+to 2582 s, with the line bench at 18 to 28 minutes, and one of them (2359 s) ran every bench about
+30 % slower than another of the same benches, so the machine's speed moves by that much between
+runs. The line bench's time-out is 45 minutes. On two cores the whole run should take over an
+hour; that was not measured.
