@@ -119,10 +119,10 @@ Replica servo oscillating between resets
    No bench saw it, because VBP reaches the output gates only through the open refresh switch,
    and the loop settles again once the refresh closes, well before S1 opens. The loop has three
    poles within its bandwidth: the servo's output node on its capacitor near 10 kHz, the replica
-   midpoint near 1.5 MHz and the VBP diode near 8 MHz, which leave no phase at the crossover. A schematic loop-gain run
-   (the loop broken at the servo's input) read -1 deg of phase margin at 9.4 MHz at tt with the
-   switches open, and 12 deg with them closed. A larger capacitor alone does not help (10 pF gave
-   27 deg).
+   midpoint near 1.5 MHz and the VBP diode near 8 MHz, which leave no phase at the crossover. A
+   schematic loop-gain run (the loop broken at the servo's input) read -1 deg of phase margin at
+   9.4 MHz at tt with the switches open, and 12 deg with them closed. A larger capacitor alone
+   does not help (10 pF gave 27 deg).
 
    The loop capacitor now has a zero: the 0.94 pF unit is in series with an NMOS in triode (1 um
    by 8 um, gate on VDD, about 35 to 40 kohm) to VSS. The schematic loop-gain run reads 48 to 49
@@ -142,8 +142,8 @@ Start-up with the servo's lead zero
    run of be02dc4, extracted amplifier). A 2 uA tail brought it back to 0.26 mV, but with it the
    amplifier bench's operating point at tt fell to a railed state (R at 0.21 V, OUT at 3.15 V)
    after gmin and source stepping failed. The capacitor is now the single 0.94 pF unit again, with
-   a longer triode NMOS for the zero, and the fast ramp at ss_cold reads 0.28 mV
-   (``signoff sim signoff/video.toml startup --corner ss_cold``, extracted amplifier).
+   a longer triode NMOS for the zero, and the fast ramp at ss_cold reads 0.28 mV (CI run of
+   b2ab37a, extracted amplifier).
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
