@@ -114,7 +114,7 @@ finding 14 from a transient of the replica servo on its own after the replicas w
      - minor
      - 16 MHz is kept as a floor in the crossings and on the extracted amplifier. The crossing of
        fast MOS with slow passives read 15.8 MHz with A1 at 6.25 uA, and A1's bias is now 7 uA
-       (17.17 MHz there in ``make crossings``, extracted amplifier).
+       (17.19 MHz there in ``make crossings`` at commit bb662be, extracted amplifier).
      - Row ``crossover_floor`` of ``loop`` (``loop.sample_fc_mhz``), on the extracted amplifier at
        every corner and in ``make crossings``.
    * - 12

@@ -102,10 +102,10 @@ doc/design_notes.rst gives the figures.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
-each. Every row held there: settling 143.5 ns at worst (fast and hot at 3.0 V), the crossover 17.17
-MHz at its lowest (fast MOS with slow passives), the dc error 1.09 mV and the function error 0.67
-mV at worst; `doc/crossings.rst` holds every figure. That run, whose report was committed in
-2d5afea, is older than this one and is not repeated by CI.
+each, at commit bb662be (the design of b2ab37a). Every row held there: settling 140.9 ns at worst
+(fast and hot at 3.0 V), the crossover 17.19 MHz at its lowest (fast MOS with slow passives), the
+dc error 1.09 mV, the function error 0.52 mV and the start-up error 0.42 mV at worst;
+`doc/crossings.rst` holds every figure. CI does not repeat that run.
 
 ## Using it
 
