@@ -249,9 +249,9 @@ Crossover with fast MOS and slow passives
    went from 6.25 uA to 7 uA (bias output 5.6 um instead of 5 um). The crossover there is
    17.18 MHz with 71.4 degrees
    (``signoff sim crossings/crossings.toml loop --corner fast_mos_slow_passives``, extracted
-   amplifier), and 17.17 MHz in the last ``make crossings``. A row of ``signoff/video.toml``
-   cannot choose the passives apart from its corners, and a fourth corner would run every row
-   there, so this case is kept by ``make crossings`` alone, outside CI.
+   amplifier), and 17.17 MHz in ``make crossings`` of 2d5afea (17.19 MHz in that of bb662be). A
+   row of ``signoff/video.toml`` cannot choose the passives apart from its corners, and a fourth
+   corner would run every row there, so this case is kept by ``make crossings`` alone, outside CI.
 
 Offset of the drawn amplifier
    With the amplifier as first drawn (A1 at 7 uA), the function bench at tt read +0.45 mV at
