@@ -133,9 +133,9 @@ Replica servo oscillating between resets
    phase margin row is unchanged (60.8 deg at ss_cold), and the amplifier covers 36713 um2.
 
 Start-up with the servo's lead zero
-   The lead zero was first drawn with the servo's capacitor doubled to 1.88 pF and a 1 um by 6 um
-   triode NMOS, which gave 65 to 79 deg of servo phase margin. The servo amplifier's 1 uA tail
-   then slewed that capacitor at about 0.66 V/us. After a 1 us supply ramp at ss_cold the bias
+   At commit be02dc4 the lead zero sat under a servo capacitor of 1.88 pF (two units) with a 1 um
+   by 6 um triode NMOS, which gave 65 to 79 deg of servo phase margin. The servo amplifier's 1 uA
+   tail slewed that capacitor at about 0.66 V/us. After a 1 us supply ramp at ss_cold the bias
    comes up last, the servo node left 0 V only at about 1.9 us, and at the end of the first
    refresh (3.0 us) it was still 0.1 V short of its level, with the replica midpoint near 0 V. The
    first column of that line read 3.82 mV against 0.25 mV before the change (row ``startup``, CI
@@ -378,11 +378,11 @@ Line drift and simulator tolerances
    tolerance in one iteration; the residue it leaves is what accumulated over the line. With
    ``vntol=1e-8`` it is gone. xtrtol is set for every bench in the ``[spice]`` table of
    ``signoff/video.toml``, and vntol in the ``.option`` line of each transient deck that holds X
-   and R (line, function, dc, range, settle, slew and startup). The first CI run had vntol in the
-   ``[spice]`` table too, and there the model bench's loop-gain deck lost its operating point at
-   ss_cold: gmin and source stepping both failed on the 1 Gohm paths that hold A2's gates, and
-   the transient operating point stopped with a timestep too small. Run by hand on that run's deck, it
-   solved in 23 s without the option and failed after 2 min 23 s with it. The deck runs only AC,
+   and R (line, function, dc, range, settle, slew and startup). With vntol in the
+   ``[spice]`` table, the model bench's loop-gain deck lost its operating point at ss_cold in the
+   CI run of 4eeeb6e: gmin and source stepping both failed on the 1 Gohm paths that hold A2's
+   gates, and the transient operating point stopped with a timestep too small. The same deck
+   solves in 23 s without the option and fails after 2 min 23 s with it. The deck runs only AC,
    so it keeps the default vntol.
 
    On the first 30 columns of the line at tt, with the extracted amplifier, four runs side by

@@ -181,10 +181,11 @@ It prints its wall time and the core count at the end.
 The fresh-clone run of commit b2ab37a took 1190 s on 8 cores, with nothing else running, and ended
 SIGNOFF PASS on `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml` (the one listed
 miss of the faults, below `signoff/pending`). The line bench is the longest single run: it started
-6.3 minutes into the video run, once the 30 dc samples had gone through (signoff starts the
-benches in the order of the rows), and took 10.8 minutes; the faults took 2.4 minutes after it.
-A fresh-clone run of 2ee9579, whose changes from b2ab37a are in the documents only, gave the same values.csv in 1151 s. The run of be02dc4 before them took 1370 s. Runs before the simulator tolerances changed took 1751 s
-to 2582 s, with the line bench at 18 to 28 minutes, and one of them (2359 s) ran every bench about
-30 % slower than another of the same benches, so the machine's speed moves by that much between
-runs. The line bench's time-out is 45 minutes. On two cores the whole run should take over an
-hour; that was not measured.
+6.3 minutes into the video run, once the 30 dc samples had gone through (signoff starts the benches
+in the order of the rows), and took 10.8 minutes; the faults took 2.4 minutes after it. A fresh-
+clone run of 2ee9579, whose changes from b2ab37a are in the documents only, gave the same values.csv
+in 1151 s. The run of be02dc4 before them took 1370 s. Runs before the simulator tolerances changed
+took 1751 s to 2582 s, with the line bench at 18 to 28 minutes, and one of them (2359 s) ran every
+bench about 30 % slower than another of the same benches, so the machine's speed moves by that much
+between runs. The line bench's time-out is 45 minutes. On two cores the whole run should take over
+an hour; that was not measured.
