@@ -4,6 +4,8 @@
 module reset_tb;
 
     localparam real PERIOD = 50.0;
+    // longer than the 20-clock reset, so a sequencer that starts a line by itself after RST_N shows
+    localparam int QUIET_CLOCKS = 25;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -83,7 +85,7 @@ module reset_tb;
         rst_n = 1'b0;
         clocks(2);
         rst_n = 1'b1;
-        clocks(5);
+        clocks(QUIET_CLOCKS);
 
         // a line of 10 columns, LINE in a column and RST_N in a column
         line = 1'b1;
@@ -97,7 +99,7 @@ module reset_tb;
         rst_n = 1'b0;
         clocks(1);
         rst_n = 1'b1;
-        clocks(4);
+        clocks(QUIET_CLOCKS);
 
         // RST_N in the reset, then one more line
         line = 1'b1;
@@ -107,7 +109,7 @@ module reset_tb;
         rst_n = 1'b0;
         clocks(1);
         rst_n = 1'b1;
-        clocks(2);
+        clocks(QUIET_CLOCKS);
         line = 1'b1;
         clocks(1);
         line = 1'b0;

@@ -6,6 +6,9 @@ module sequencer_tb;
     localparam real PERIOD = 50.0;
     localparam int MID_CODE = 512;
     localparam int LINE_CLOCKS = 1040;
+    // A sequencer that leaves its wait state by itself after RST_N would start its reset
+    // countdown and open the switches 17 clocks later, so LINE stays low longer than that.
+    localparam int QUIET_CLOCKS = 25;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -131,7 +134,7 @@ module sequencer_tb;
         // wait state through and after RST_N
         clocks(3);
         rst_n = 1'b1;
-        clocks(6);
+        clocks(QUIET_CLOCKS);
 
         // 16 columns with the directed codes, then LINE in the middle of a column
         pulse_line(1);
@@ -155,13 +158,13 @@ module sequencer_tb;
         rst_n = 1'b0;
         clocks(2);
         rst_n = 1'b1;
-        clocks(4);
+        clocks(QUIET_CLOCKS);
         pulse_line(1);
         run_to_age(18);
         rst_n = 1'b0;
         clocks(1);
         rst_n = 1'b1;
-        clocks(3);
+        clocks(QUIET_CLOCKS);
 
         // RST_N held while LINE is high
         line = 1'b1;
