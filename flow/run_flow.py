@@ -10,7 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow")).resolve()
 CORNERS = ("slow", "fast")
-DERATES = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
+# at least 5 % each way
+DERATES = {"early": 0.95, "late": 1.05}
+# OpenSTA gives 1e30 ns for a check with no constrained path
+UNCONSTRAINED_NS = 1e6
 TIMEOUT = 900
 
 
@@ -27,6 +30,8 @@ def corner_slack(text, corners=CORNERS):
         if key in slack:
             raise ValueError(f"{key[1]} slack of corner {key[0]} given twice")
         slack[key] = float(match.group(3))
+        if not abs(slack[key]) < UNCONSTRAINED_NS:
+            raise ValueError(f"{key[1]} slack of corner {key[0]} is {match.group(3)}: no constrained path")
     missing = [f"{check} at {corner}" for corner in corners for check in ("setup", "hold") if (corner, check) not in slack]
     if missing:
         raise ValueError("no slack for " + ", ".join(missing))
@@ -73,9 +78,18 @@ def corner_power_uw(report, corners=CORNERS):
 
 
 def check_derates(sdc):
-    missing = [derate for derate in DERATES if derate not in sdc]
+    """The final SDC derates early paths by DERATES['early'] or less and late ones by 'late' or more."""
+    found = {}
+    for kind, value in re.findall(r"(?m)^\s*set_timing_derate\s+-(early|late)\s+(\S+)", sdc):
+        try:
+            found[kind] = float(value)
+        except ValueError:
+            raise ValueError(f"unreadable {kind} derate {value!r}") from None
+    missing = [kind for kind in DERATES if kind not in found]
     if missing:
-        raise ValueError("the final SDC lacks " + ", ".join(missing))
+        raise ValueError("the final SDC lacks the " + " and ".join(missing) + " derate")
+    if found["early"] > DERATES["early"] or found["late"] < DERATES["late"]:
+        raise ValueError(f"derates early {found['early']} and late {found['late']} are under 5 %")
 
 
 def tool(name):
@@ -131,7 +145,7 @@ def main():
     print(f"routing violations {routing}, antenna violations {antennas}")
     print(read(reports / "corner_slack.rpt").strip())
     for corner, value in power.items():
-        print(f"power at {corner}: {value:.2f} uW")
+        print(f"power_{corner}_uw = {value:.2f}")
     print(f"violations = {routing + antennas}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")

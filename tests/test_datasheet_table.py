@@ -68,3 +68,27 @@ def test_row_at_tt_alone_has_no_extremes(tmp_path):
     assert "from the sign-off run r1" in text
     block = text.split("supply current over a line")[1].split("* -")[0]
     assert "0.677" in block and "(tt)" not in block
+
+
+def test_logic_power_at_each_corner_and_its_own_supply(tmp_path):
+    folder = tmp_path / "spec"
+    (folder / "flow" / "tt").mkdir(parents=True)
+    (folder / "flow" / "tt" / "command.log").write_text("power_slow_uw = 54.0\npower_fast_uw = 66.0\n")
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "supply_current,tt,0.7,mA,x\n")
+    text = datasheet_table.power(folder, datasheet_table.read_values(path), "r1")
+    # 54 uW at 1.08 V is 0.050 mA, 66 uW at 1.32 V is 0.050 mA
+    assert "slow corner (1.08 V, 125 C)" in text and "54.0 uW (0.050 mA at 1.08 V)" in text
+    assert "fast corner (1.32 V, -40 C)" in text and "66.0 uW (0.050 mA at 1.32 V)" in text
+    (folder / "flow" / "tt" / "command.log").write_text("power_slow_uw = 54.0\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.power(folder, datasheet_table.read_values(path), "r1")
+
+
+def test_noise_gives_the_three_sigma_of_ktc(tmp_path):
+    folder = tmp_path / "spec"
+    for corner, ktc in (("ss_cold", 120.0), ("tt", 130.0), ("ff_hot", 140.0)):
+        (folder / "model" / corner).mkdir(parents=True)
+        (folder / "model" / corner / "command.log").write_text(f"ktc_noise_uv_rms = {ktc}\nnoise_uv_rms = 150\n")
+    text = datasheet_table.noise(folder, "r1")
+    assert "- 0.39" in text and "- 0.42" in text and "- 130.0" in text
