@@ -10,7 +10,9 @@ CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slo
 
 .PHONY: all rtl codes layout test signoff check plots datasheet crossings refresh-mc clean
 
-all: rtl codes
+# the line bench runs the drawn amplifier, so the layout comes first
+all: rtl codes layout
+	@echo "make: one 52 us line at tt on the extracted amplifier, about 11 minutes on a free core"
 	signoff sim signoff/video.toml line --corner tt
 
 rtl: build/rtl/sequencer_cosim.vvp
@@ -37,7 +39,8 @@ test: rtl codes
 
 # every configuration runs whole; the pending list is printed whatever the verdict
 signoff: rtl codes layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
@@ -50,12 +53,17 @@ plots: rtl codes layout
 
 # datasheet pictures and tables from the last whole sign-off run; RUN names it (a commit)
 RUN ?= $(shell git rev-parse --short HEAD)
-datasheet: layout
+datasheet: layout build/signoff/video/report.json
 	$(PYTHON) doc/plot_datasheet.py
 	$(PYTHON) doc/plot_linearity.py
 	$(PYTHON) doc/datasheet_table.py build/signoff/video/spec "$(RUN)"
 	$(PYTHON) doc/plot_reset.py build/signoff/video/spec/function/tt/function.dat "extracted amplifier"
 	$(KLAYOUT_PYTHON) doc/plot_layout.py
+
+# a whole sign-off run of the channel, only when none is there yet
+build/signoff/video/report.json: | rtl codes layout
+	@echo "make: no sign-off run of signoff/video.toml yet, running it whole (about 20 minutes on 8 cores)"
+	signoff run signoff/video.toml
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the report keeps failures
 crossings: rtl codes layout
