@@ -118,6 +118,14 @@ print i(vhold_x) i(vhold_r)
     return currents["vhold_x"], currents["vhold_r"]
 
 
+def line_error(errors, droop):
+    """Worst error over the line: the droop adds to each first-column error and grows over the
+    line, so the worse of the line's two ends counts."""
+    if not errors:
+        raise ValueError("no first-column errors")
+    return max(max(abs(error), abs(error + droop)) for error in errors)
+
+
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
     errors, s1_currents = first_columns()
@@ -126,8 +134,7 @@ def main():
     for code, error in zip((64, 512, 960), errors):
         print(f"code {code}: {error * 1e3:+.3f} mV at the first column")
     print(f"leakage into X {leak_x:.3e} A, into R {leak_r:.3e} A at {HOLD_TEMP} C")
-    # the droop grows over the line, so the worse of its two ends counts
-    worst = max(max(abs(error), abs(error + droop)) for error in errors)
+    worst = line_error(errors, droop)
     print(f"droop_mv = {droop * 1e3:.6g}")
     print(f"s1_current_ua = {max(s1_currents, key=abs) * 1e6:.6g}")
     print(f"first_column_mv = {max(abs(error) for error in errors) * 1e3:.6g}")

@@ -33,7 +33,7 @@ def step_times(data, line, columns):
         start, stop = line.load_time(column), line.end_time(column)
         target = bench.ideal_output(line.codes[column], bench.value_at(data, "v(vrt)", stop),
                                     bench.value_at(data, "v(vrb)", stop), bench.value_at(data, "v(vcom)", stop))
-        rising = line.codes[column] < line.codes[column - 1]
+        rising = bench.output_rises(line.codes[column - 1], line.codes[column])
         settled = bench.settling_time(times, load, target, BAND, start, stop)
         results.append((rising, None if settled is None else settled * 1e9))
     return results
@@ -53,13 +53,30 @@ def settle():
         figures[name] = max(column_length() if value is None else value for value in values)
     figures["time_ns"] = max(figures.values())
 
-    # A2's quiescent current at the end of the reset and at the end of the last column shows
-    # whether the steps left the boost or the clamp on
-    reset_end = bench.clock_edge(line.start_edge + bench.RESET_CLOCKS - 1)
-    last_end = line.end_time(len(line.codes) - 1)
-    figures["a2_quiescent_before_ua"] = -bench.average(data, "i(vddo_source)", reset_end - 20e-9, reset_end) * 1e6
-    figures["a2_quiescent_after_ua"] = -bench.average(data, "i(vddo_source)", last_end - 20e-9, last_end) * 1e6
+    figures |= quiescent_pairs(data, line)
     figures |= device_stress("settle")
+    return figures
+
+
+def quiescent_pairs(data, line):
+    """A2's VDDO current at the ends of the first and the last column of each code that recurs.
+
+    Two columns of one code should end at one current; a boost or clamp left on by the steps
+    between them shows as a difference.
+    """
+    figures = {}
+    for code in sorted(set(line.codes)):
+        columns = [column for column, value in enumerate(line.codes) if value == code]
+        if len(columns) < 2:
+            continue
+        currents = []
+        for column in (columns[0], columns[-1]):
+            end = line.end_time(column)
+            currents.append(-bench.average(data, "i(vddo_source)", end - 20e-9, end) * 1e6)
+        figures[f"a2_quiescent_{code}_first_ua"], figures[f"a2_quiescent_{code}_last_ua"] = currents
+        figures[f"a2_quiescent_{code}_change_ua"] = currents[1] - currents[0]
+    if not figures:
+        raise SystemExit("no code recurs in the schedule, so the quiescent currents cannot be compared")
     return figures
 
 
@@ -159,15 +176,21 @@ def output_range():
 
 
 def reach(targets, errors):
-    """Furthest target, in the order tried, up to which every error met the limit."""
+    """Furthest target, in the order tried toward a rail, before the first error over the limit."""
+    if not targets or len(targets) != len(errors):
+        raise ValueError(f"{len(targets)} targets for {len(errors)} errors")
     best = None
     for target, error in zip(targets, errors):
-        if abs(error) > ERROR_LIMIT:
+        if not abs(error) <= ERROR_LIMIT:
             break
         best = target
+    else:
+        print(f"the sweep reached its last point, {targets[-1]:.3f} V, without a miss; that point stands as the figure")
+        return best
     if best is None:
         print("the first point tried already misses the limit; it stands in as the figure")
         return targets[0]
+    print(f"first miss at {target:.3f} V; the reach is {best:.3f} V")
     return best
 
 

@@ -10,7 +10,7 @@ vrst_source rst_s 0 pwl(0 0 30n 0 31n {vddc})
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb)
-tran 0.5n 14.002u 0 2n
+tran 0.5n 25.202u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata range.dat v(vc) v(vcom) v(vrt) v(vrb)

@@ -179,8 +179,11 @@ wrdata model_settle.dat {vectors}
 .endc
 .end
 """)
-    data = table("model_settle.dat")
-    line = bench.SCHEDULES["settle"]()[0]
+    return transistor_steps(table("model_settle.dat"), bench.SCHEDULES["settle"]()[0])
+
+
+def transistor_steps(data, line):
+    """Worst rise and fall settling in ns and A2's peak currents of a settle-deck table."""
     rise, fall = worst_by_edge(post.step_times(data, line, range(1, len(line.codes))))
 
     # A2's largest currents over the steps, as the slew bench reads them
@@ -238,7 +241,7 @@ wrdata model_front.dat {vectors}
         before, after = np.interp(start, time, charge), np.interp(end, time, charge)
         tap_step = (line.codes[column] - line.codes[column - 1]) * (pins["vrt"] - pins["vrb"]) / model.CODES
         capacitances.append(abs(after - before) / abs(tap_step))
-        edge = "rise" if line.codes[column] < line.codes[column - 1] else "fall"
+        edge = "rise" if bench.output_rises(line.codes[column - 1], line.codes[column]) else "fall"
         try:
             fronts[edge], misfit = model.fit_front_end(time, (charge - before) / (after - before), start)
         except ValueError as error:

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -172,3 +173,29 @@ def test_clock_file_edges(tmp_path):
 def test_clock_file_refuses_early_stop(tmp_path):
     with pytest.raises(ValueError):
         bench.write_clock(tmp_path / "clock.txt", 10e-9)
+
+
+@pytest.mark.parametrize("name", ["settle", "slew", "function", "line", "startup", "range"])
+def test_each_deck_runs_to_the_end_of_its_schedule(name):
+    text = (Path(__file__).resolve().parents[1] / "benches" / f"{name}.sp").read_text()
+    stops = re.findall(r"(?m)^tran \S+ (\S+)u ", text)
+    assert len(stops) == 1
+    stop = float(stops[0]) * 1e-6
+    needed = bench.stop_time(bench.SCHEDULES[name]())
+    assert needed - 1e-12 <= stop < needed + 10e-9
+
+
+def test_reach_of_a_sweep_without_a_miss_is_its_last_point(capsys):
+    assert post.reach([0.30, 0.20, 0.10], [1e-3, -1e-3, 2e-3]) == pytest.approx(0.10)
+    assert "without a miss" in capsys.readouterr().out
+
+
+def test_reach_counts_an_unmeasured_point_as_a_miss():
+    assert post.reach([0.30, 0.20, 0.10], [1e-3, float("nan"), 1e-3]) == pytest.approx(0.30)
+
+
+def test_reach_needs_one_error_per_target():
+    with pytest.raises(ValueError):
+        post.reach([0.30, 0.20], [1e-3])
+    with pytest.raises(ValueError):
+        post.reach([], [])
