@@ -53,18 +53,31 @@ vcom_source vcom_s 0 1.5
 .option method=gear klu vntol=1e-8
 .control
 set num_threads=1
-save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
+save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source) v({HOLD_NODE_Y}) v({HOLD_NODE_R})
 * 1 ns steps at most: with 2 ns, sample 5 at tt lost the step into the first column of code 960
 tran 0.5n {bench.stop_time(lines) * 1e6:.4f}u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
+wrdata dc.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source) v({HOLD_NODE_Y}) v({HOLD_NODE_R})
 .endc
 .end
 """
     run("dc_columns.sp", deck)
     data = bench.read_table(RUN / "dc.dat")
-    return bench.column_errors(data, lines), [s1_current(data, line) for line in lines]
+    return bench.column_errors(data, lines), [s1_current(data, line) for line in lines], y_offsets(data, lines)
+
+
+def y_offsets(data, lines):
+    """Y less R at the end of each line's first column.
+
+    A2 carries no load current there, but its output devices need a slightly different gate drive
+    to balance at an output away from COM, so Y sits some tens of millivolts off R.
+    """
+    offsets = []
+    for line in lines:
+        end = line.end_time(0)
+        offsets.append(bench.value_at(data, f"v({HOLD_NODE_Y})", end) - bench.value_at(data, f"v({HOLD_NODE_R})", end))
+    return offsets
 
 
 def s1_current(data, line):
@@ -73,13 +86,12 @@ def s1_current(data, line):
     return -(bench.value_at(data, "i(vddo_source)", time) + bench.value_at(data, "i(vsso_source)", time))
 
 
-def leakage():
+def leakage(y_offset, name):
     """Currents into X and R with both held at COM and S_X, S_Y and S1 open, at 85 C.
 
-    At a column end A2 carries no load current, so Y sits at its reset level, which is R. Y is held
-    there too, so S_Y leaks as it does over the line. The refresh stays closed: it ties the gate
-    nodes of A2 to their levels, which gives the operating point a DC path and touches neither X
-    nor R.
+    Y is held y_offset off R, where the transient leaves it at the column end, so S_Y leaks as it
+    does over the line. The refresh stays closed: it ties the gate nodes of A2 to their levels,
+    which gives the operating point a DC path and touches neither X nor R.
     """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {HOLD_TEMP}", header)
@@ -103,7 +115,7 @@ xchan vdd 0 vddo 0 vddc vrt vrb vcom out {pins} channel
 vout out 0 1.5
 vhold_x xchan.x 0 1.5
 vhold_r {HOLD_NODE_R} 0 1.5
-vhold_y {HOLD_NODE_Y} 0 1.5
+vhold_y {HOLD_NODE_Y} 0 {1.5 + y_offset:.6f}
 .control
 set num_threads=1
 op
@@ -111,31 +123,34 @@ print i(vhold_x) i(vhold_r)
 .endc
 .end
 """
-    text = run("dc_leakage.sp", deck)
+    text = run(f"dc_leakage_{name}.sp", deck)
     currents = {name: float(value) for name, value in re.findall(r"(?m)^i\((vhold_[xr])\)\s*=\s*(\S+)", text)}
     if set(currents) != {"vhold_x", "vhold_r"}:
         raise SystemExit("the leakage run printed no currents")
     return currents["vhold_x"], currents["vhold_r"]
 
 
-def line_error(errors, droop):
-    """Worst error over the line: the droop adds to each first-column error and grows over the
-    line, so the worse of the line's two ends counts."""
-    if not errors:
-        raise ValueError("no first-column errors")
-    return max(max(abs(error), abs(error + droop)) for error in errors)
+def line_error(errors, droops):
+    """Worst error over the line: each code's droop adds to its first-column error and grows over
+    the line, so the worse of the line's two ends counts."""
+    if not errors or len(errors) != len(droops):
+        raise ValueError(f"{len(errors)} first-column errors for {len(droops)} droops")
+    return max(max(abs(error), abs(error + droop)) for error, droop in zip(errors, droops))
 
 
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
-    errors, s1_currents = first_columns()
-    leak_x, leak_r = leakage()
-    droop = channel.hold_droop(leak_x, leak_r, C_FB, C_AZ, C_DAC, HOLD_TIME)
-    for code, error in zip((64, 512, 960), errors):
-        print(f"code {code}: {error * 1e3:+.3f} mV at the first column")
-    print(f"leakage into X {leak_x:.3e} A, into R {leak_r:.3e} A at {HOLD_TEMP} C")
-    worst = line_error(errors, droop)
-    print(f"droop_mv = {droop * 1e3:.6g}")
+    errors, s1_currents, offsets = first_columns()
+    codes = [line.codes[0] for line in bench.SCHEDULES["dc"]()]
+    droops = []
+    for code, error, offset in zip(codes, errors, offsets):
+        leak_x, leak_r = leakage(offset, code)
+        droops.append(channel.hold_droop(leak_x, leak_r, C_FB, C_AZ, C_DAC, HOLD_TIME))
+        print(f"code {code}: {error * 1e3:+.3f} mV at the first column, Y {offset * 1e3:+.2f} mV off R, "
+              f"leakage into X {leak_x:.3e} A and into R {leak_r:.3e} A at {HOLD_TEMP} C, "
+              f"droop {droops[-1] * 1e3:+.4f} mV")
+    worst = line_error(errors, droops)
+    print(f"droop_mv = {max(droops, key=abs) * 1e3:.6g}")
     print(f"s1_current_ua = {max(s1_currents, key=abs) * 1e6:.6g}")
     print(f"first_column_mv = {max(abs(error) for error in errors) * 1e3:.6g}")
     print(f"error_mv = {worst * 1e3:.6g}")

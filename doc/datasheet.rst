@@ -23,37 +23,76 @@ Pins
 
    * - pin
      - direction
+     - domain
+     - minimum
+     - maximum
      - description
    * - VDD, VSS
      - supply
-     - analog supply, 3.0 V to 3.6 V
+     - VDD
+     - 3.0 V
+     - 3.6 V
+     - analog supply
    * - VDDO, VSSO
      - supply
+     - VDD
+     - 3.0 V
+     - 3.6 V
      - output stage supply, tied to VDD and VSS outside the core
    * - VDDC
      - supply
-     - 1.2 V logic supply of the sequencer and the level shifters' inputs
-   * - VRT, VRB
+     - VDDC
+     - 1.08 V
+     - 1.32 V
+     - logic supply of the sequencer and the level shifters' inputs
+   * - VRT
      - input
-     - string ends, 2.75 V and 0.25 V
+     - VDD
+     - 2.75 V
+     - 2.75 V
+     - top of the string, fed through 50 ohm in every bench
+   * - VRB
+     - input
+     - VDD
+     - 0.25 V
+     - 0.25 V
+     - bottom of the string, fed through 50 ohm in every bench
    * - VCOM
      - input
-     - panel COM reference, the output's zero
+     - VDD
+     - 1.25 V
+     - VDD - 1.25 V
+     - panel COM reference, the output's zero; the range bench moves it over this span
    * - CLK
      - input
-     - 20 MHz clock, 1.2 V
+     - VDDC
+     - 0 V
+     - VDDC
+     - 20 MHz clock
    * - RST_N
      - input
+     - VDDC
+     - 0 V
+     - VDDC
      - asynchronous reset, active low
    * - LINE
      - input
+     - VDDC
+     - 0 V
+     - VDDC
      - starts the line reset, sampled on CLK
    * - CODE[9:0]
      - input
+     - VDDC
+     - 0 V
+     - VDDC
      - pixel code, loaded every six clocks from clock 20 after LINE
    * - OUT
      - output
-     - column drive
+     - VDD
+     - 0.2 V
+     - VDD - 0.2 V
+     - column drive; the range rows give the reach measured beyond this span
 
 Operating conditions
 --------------------
@@ -101,6 +140,11 @@ the model with each sample's simulated taps and capacitors. ``signoff`` labels i
 simulated.
 
 .. include:: characteristics.rst
+
+The rows run on fixed-seed mismatch samples are given below corner by corner, with the mean, three
+times the sample standard deviation about it and the worst sample.
+
+.. include:: mismatch.rst
 
 The limits are those of the specification: settling 250 ns, DC error 5 mV, output range 0.2 V to
 VDD - 0.2 V at 3.0 V, phase margin 55 deg, peak current 1.5 mA and 30 times A2's quiescent

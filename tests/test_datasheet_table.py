@@ -92,3 +92,16 @@ def test_noise_gives_the_three_sigma_of_ktc(tmp_path):
         (folder / "model" / corner / "command.log").write_text(f"ktc_noise_uv_rms = {ktc}\nnoise_uv_rms = 150\n")
     text = datasheet_table.noise(folder, "r1")
     assert "- 0.39" in text and "- 0.42" in text and "- 130.0" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_rows_give_mean_three_sigma_and_worst(tmp_path, order):
+    samples = [1.0, 2.0, 3.0, 6.0][::order]
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(f"dc_error,ss_cold sample {index},{value},mV,x\n"
+                                     for index, value in enumerate(samples, 1)) + "dc_error,tt,0.5,mV,x\n")
+    text = datasheet_table.mismatch(datasheet_table.read_values(path), "r1")
+    # mean 3, sample sigma sqrt(14/3) = 2.160, 3 sigma 6.481, worst 6; tt has one value and no line
+    block = text.split("* - video-to-COM error")[1]
+    assert "- ss_cold" in block and "- 4\n" in block and "- 3\n" in block and "- 6.481" in block and "- 6\n" in block
+    assert "- tt" not in text

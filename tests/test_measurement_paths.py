@@ -132,19 +132,37 @@ def test_each_probe_reads_its_own_branch():
 
 def test_droop_adds_to_each_error_with_its_sign():
     # +1 mV and -2 mV: a +1.5 mV droop makes +2.5 mV the worst, a -1.5 mV droop -3.5 mV
-    assert dc.line_error([1e-3, -2e-3], 1.5e-3) == pytest.approx(2.5e-3)
-    assert dc.line_error([-2e-3, 1e-3], 1.5e-3) == pytest.approx(2.5e-3)
-    assert dc.line_error([1e-3, -2e-3], -1.5e-3) == pytest.approx(3.5e-3)
-    assert dc.line_error([-2e-3, 1e-3], -1.5e-3) == pytest.approx(3.5e-3)
+    assert dc.line_error([1e-3, -2e-3], [1.5e-3, 1.5e-3]) == pytest.approx(2.5e-3)
+    assert dc.line_error([-2e-3, 1e-3], [1.5e-3, 1.5e-3]) == pytest.approx(2.5e-3)
+    assert dc.line_error([1e-3, -2e-3], [-1.5e-3, -1.5e-3]) == pytest.approx(3.5e-3)
+    assert dc.line_error([-2e-3, 1e-3], [-1.5e-3, -1.5e-3]) == pytest.approx(3.5e-3)
+
+
+def test_each_code_takes_its_own_droop():
+    # +1 mV with +0.5 mV of droop and -2 mV with -1 mV, then the droops the other way round
+    assert dc.line_error([1e-3, -2e-3], [0.5e-3, -1e-3]) == pytest.approx(3e-3)
+    assert dc.line_error([1e-3, -2e-3], [-1e-3, 0.5e-3]) == pytest.approx(2e-3)
 
 
 def test_first_column_counts_when_the_droop_pulls_back():
-    assert dc.line_error([3e-3], -1e-3) == pytest.approx(3e-3)
+    assert dc.line_error([3e-3], [-1e-3]) == pytest.approx(3e-3)
 
 
 def test_no_errors_fail():
     with pytest.raises(ValueError):
-        dc.line_error([], 1e-3)
+        dc.line_error([], [])
+    with pytest.raises(ValueError):
+        dc.line_error([1e-3, 2e-3], [1e-3])
+
+
+def test_y_offset_is_read_at_the_end_of_the_first_column():
+    lines = bench.SCHEDULES["dc"]()
+    times = np.linspace(0, bench.stop_time(lines), 100001)
+    y = np.full(times.shape, 1.5)
+    for line, offset in zip(lines, (0.03, 0.0, -0.04)):
+        y[(times > line.load_time(0)) & (times < line.end_time(0) + 0.4e-9)] = 1.5 + offset
+    data = {"time": times, f"v({dc.HOLD_NODE_Y})": y, f"v({dc.HOLD_NODE_R})": np.full(times.shape, 1.5)}
+    assert dc.y_offsets(data, lines) == pytest.approx([0.03, 0.0, -0.04], abs=1e-9)
 
 
 # flow derates and slack
