@@ -5,7 +5,6 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,high_vdd_low_vddc
 
 .PHONY: all rtl codes layout test signoff check plots datasheet crossings refresh-mc clean
@@ -49,7 +48,7 @@ check: test signoff
 plots: rtl codes layout
 	signoff sim signoff/video.toml function --corner tt
 	$(PYTHON) doc/plot_reset.py
-	$(KLAYOUT_PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py
 
 # datasheet pictures and tables from the last whole sign-off run; RUN names it (a commit)
 RUN ?= $(shell git rev-parse --short HEAD)
@@ -58,7 +57,7 @@ datasheet: layout build/signoff/video/report.json
 	$(PYTHON) doc/plot_linearity.py
 	$(PYTHON) doc/datasheet_table.py build/signoff/video/spec "$(RUN)"
 	$(PYTHON) doc/plot_reset.py build/signoff/video/spec/function/tt/function.dat "extracted amplifier"
-	$(KLAYOUT_PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py
 
 # a whole sign-off run of the channel, only when none is there yet
 build/signoff/video/report.json: | rtl codes layout
