@@ -420,6 +420,31 @@ Line drift and simulator tolerances
    in 12.6 minutes of processor time against about 18 minutes
    (``signoff sim signoff/video.toml line --corner tt``, with other runs on the machine).
 
+Range sweep out to the rails
+   The range rows read where the sweep ended (0.1 V inside each rail), not where the output
+   stopped meeting the error limit, because every point passed. The sweep now goes on in 25 mV
+   steps from 0.3 V inside each rail to the rail itself, and the figure is the last point before
+   the first miss; a sweep whose last point still passes says so in its log. The first run of the
+   longer sweep stopped at ss_cold with a timestep too small at 13.551 us, the refresh opening of
+   the tenth line, and did so again with the sweep ending 25 mV short of the rail and with the two
+   halves swapped (``signoff sim signoff/video.toml range --corner ss_cold``, extracted amplifier,
+   three scratch copies). The timing files then gave every event with four digits, so past 10 us
+   each clock and code edge was rounded to the nanosecond and fell half a nanosecond off its
+   place. With seven digits the same sweep ran through: at ss_cold the high side reached its last
+   point, 2.987 V, within 0.54 mV, and the low side missed only at its last point, 13 mV above
+   ground, so the reach is 0.038 V; at ff_hot at 3.0 V both sides passed out to 16 mV from the
+   rails (1.05 mV at worst). The targets sit 13 mV inside the rails at the last point because
+   they follow the string ends, which sag through their 50 ohm.
+
+Y at a column end in the leakage deck
+   The dc bench's leakage deck held Y at R, as if A2's input sat exactly at its reset level at a
+   column end. It does not: A2 carries no load current there, but its output devices need a
+   slightly different gate drive to balance away from COM, so Y ends 34 mV below R at code 64,
+   0.8 mV above it at code 512 and 38 mV above it at code 960 (``dc`` at tt, extracted amplifier).
+   The first-column run now saves Y and R, and each code's leakage is solved with Y held where
+   that run leaves it. R's leakage moved by less than 0.1 %, so the droop (0.06 mV at 85 C) is
+   unchanged.
+
 Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build
    stopped when the top script read offset_store.pins. The rule now lists all four blocks.
@@ -433,6 +458,20 @@ Reset release untimed
    reset value at each clock, so a release of RST_N close to an edge cannot upset the state, and
    flow/constraint.sdc gives RST_N a false path. A reset synchroniser in the RTL is the remedy if
    the sequencer ever has to leave reset straight into a line.
+
+Logic benches after RST_N
+   Both logic benches pulsed LINE 2 to 6 clocks after every release of RST_N. A sequencer that
+   forgets its wait state in the reset branch starts a reset countdown by itself after a
+   mid-line RST_N and opens the refresh 17 clocks later, which those benches never reached, so
+   they printed no failure. Both now wait 25 clocks after each release before the next LINE, and
+   that mutant is the planted fault ``reset_wait``: the logic bench reads 367 failures and the
+   reset test 144 unknown outputs with it, none without it.
+
+Unconstrained slack and the derates
+   The flow script took any number as a slack, so an unconstrained check, which OpenSTA reports as
+   1e30 ns, would have passed, and it checked the derates by their text alone. It now refuses a
+   slack of a million nanoseconds or more and reads the early and late derates as numbers, which
+   must be 5 % or more.
 
 Density rules of the routed sequencer
    The flow's own KLayout check of the routed sequencer (``make drc`` of the stock flow) reports
