@@ -4,32 +4,23 @@ file mkdir build/layout
 load a1 -force
 snap internal
 
+source [file join [file dirname [info script]] common.tcl]
+
 # GDS output adds a thick-oxide marker 0.27 um past every hv diffusion, and the
 # ring diffusion is outermost, so the drawing is moved right by that much to
 # put the GDS origin at the lower left corner.
-set xShift 0.27
+set origin_x 0.27
 
 # helpers
 
-proc snapv {v} { expr {round($v * 200.0) / 200.0} }
-proc um {v} { return "[format %.3f [snapv $v]]um" }
 proc bx {x1 y1 x2 y2} {
-    set dx $::xShift
-    box [um [expr {$x1 + $dx}]] [um $y1] [um [expr {$x2 + $dx}]] [um $y2]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    paint $layer
+    box [um [expr {$x1 + $::origin_x}]] [um $y1] [um [expr {$x2 + $::origin_x}]] [um $y2]
 }
 
 proc m1 {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
 proc m2 {x1 y1 x2 y2} { rect metal2 $x1 $y1 $x2 $y2 }
 proc m3 {x1 y1 x2 y2} { rect metal3 $x1 $y1 $x2 $y2 }
 
-# horizontal and vertical wires given by centre line and width
-proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
 # via with landing pads on both metals
 proc via {cut x y {w 0.2} {h 0.2} {pad 0.1}} {
@@ -469,8 +460,8 @@ proc pin {name x1 y1 x2 y2} {
     bx $x1 $y1 $x2 $y2
     label $name c metal3
     port make [expr {[llength $pins] + 1}]
-    set dx $::xShift
-    lappend pins [list $name [snapv [expr {$x1 + $dx}]] [snapv $y1] [snapv [expr {$x2 + $dx}]] [snapv $y2]]
+    set dx $::origin_x
+    lappend pins [list $name [snap [expr {$x1 + $dx}]] [snap $y1] [snap [expr {$x2 + $dx}]] [snap $y2]]
 }
 
 # inp jogs on metal2 so that its pad clears the inn pad
@@ -516,7 +507,7 @@ pin vss [expr {$xVss - 2.0}] 0 [expr {$xVss + 2.0}] [expr {$yRail + 0.3}]
 units microns
 select top cell
 lassign [box values] llx lly urx ury
-set bbox [list [expr {$llx - $xShift}] $lly [expr {$urx + $xShift}] $ury]
+set bbox [list [expr {$llx - $origin_x}] $lly [expr {$urx + $origin_x}] $ury]
 
 # gds write goes first because save renames the cell after its path
 gds write build/layout/a1.gds

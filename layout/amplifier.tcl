@@ -11,12 +11,7 @@ load amplifier -force
 
 # helpers
 
-proc um {value} { return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # via3 over a landing area, with metal3 and metal4 on it
 proc via3 {x1 y1 x2 y2} {

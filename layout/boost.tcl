@@ -17,25 +17,18 @@ proc track {k} {expr {4.4 + 0.6 * $k}}
 proc lane {j} {expr {$::signalBottom + 0.9 + 0.6 * $j}}
 
 # Drawing helpers
-proc um {v} {format %.3fum $v}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc via {layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-proc vwire {layer x y1 y2} {
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    rect $layer [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+# 0.3 um straps that run 0.15 um past both ends, so that they cover the vias there
+proc vstrap {layer x y1 y2} {
+    vwire $layer $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}] 0.3
 }
-
-proc hwire {layer y x1 x2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    rect $layer [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+proc hstrap {layer y x1 x2} {
+    hwire $layer $y [expr {min($x1, $x2) - 0.15}] [expr {max($x1, $x2) + 0.15}] 0.3
 }
 
 proc active_width {l nf} {expr {$nf * $l + 0.68 + ($nf - 1) * 0.38}}
@@ -115,19 +108,19 @@ proc tap {kind x1 x2 y1 y2} {
 proc from_strip {x k} {
     set y [expr {$::signalBottom + 0.3}]
     via via1 $x $y
-    vwire metal2 $x $y [track $k]
+    vstrap metal2 $x $y [track $k]
     via via2 $x [track $k]
 }
 proc from_bar {x k} {
     set y [expr {$::signalBottom - 0.29}]
     via via1 $x $y
-    vwire metal2 $x $y [track $k]
+    vstrap metal2 $x $y [track $k]
     via via2 $x [track $k]
 }
 proc from_drain {x k {y ""}} {
     if {$y eq ""} {set y [expr {$::ibTop - 0.35}]}
     via via1 $x $y
-    vwire metal2 $x $y [track $k]
+    vstrap metal2 $x $y [track $k]
     via via2 $x [track $k]
 }
 proc up_strip {x j} {
@@ -139,18 +132,18 @@ proc up_strip {x j} {
 proc up_bar {x j} {
     set y [expr {$::signalBottom - 0.29}]
     via via1 $x $y
-    vwire metal2 $x $y [lane $j]
+    vstrap metal2 $x $y [lane $j]
     via via2 $x [lane $j]
 }
 proc to_tap {x} {
     set y [expr {$::signalBottom + 0.3}]
     set ytap [expr {$::ibTop + 1.25}]
     via via1 $x $y
-    vwire metal2 $x $y $ytap
+    vstrap metal2 $x $y $ytap
     via via1 $x $ytap
 }
-proc run {k x1 x2} {hwire metal3 [track $k] $x1 $x2}
-proc run_lane {j x1 x2} {hwire metal3 [lane $j] $x1 $x2}
+proc run {k x1 x2} {hstrap metal3 [track $k] $x1 $x2}
+proc run_lane {j x1 x2} {hstrap metal3 [lane $j] $x1 $x2}
 
 # ib row, tops aligned and gates on one bar. The wider gap before xdp
 # keeps its drain riser clear of the innd riser from xnn.
@@ -237,7 +230,7 @@ foreach {x1 x2} [list $wellMin $wellMinEnd $wellMaxs $wellMaxsEnd $wellVdd $well
 rect metal1 0.9 $yBus [expr {$wellMin - 0.3}] [expr {$yBus + 0.6}]
 rect metal1 [expr {$wellVdd + 0.62}] $yBus [expr {$wellVddEnd - 0.62}] [expr {$yBus + 0.6}]
 set yBridge [expr {$yBus + 0.3}]
-hwire metal2 $yBridge [expr {$wellMin - 0.6}] [expr {$wellVdd + 0.92}]
+hstrap metal2 $yBridge [expr {$wellMin - 0.6}] [expr {$wellVdd + 0.92}]
 via via1 [expr {$wellMin - 0.6}] $yBridge
 via via1 [expr {$wellVdd + 0.92}] $yBridge
 foreach name {xob_1 xob_2 xob_3 xob_4 xob_5 xob_6 xob_7 xob_8 xfp xmp xmn xfn} {
@@ -295,10 +288,10 @@ foreach name {xob_1 xob_2 xob_3 xob_4 xoa xob_5 xob_6 xob_7 xob_8} {
     via via2 $x $yOtail
     lappend otail $x
 }
-hwire metal3 $yOtail [lindex $otail 0] [lindex $otail end]
+hstrap metal3 $yOtail [lindex $otail 0] [lindex $otail end]
 set x [strip xot 1]
 via via1 $x [expr {$ibTop - 0.35}]
-vwire metal2 $x [expr {$ibTop - 0.35}] $yOtail
+vstrap metal2 $x [expr {$ibTop - 0.35}] $yOtail
 via via2 $x $yOtail
 
 # Track 2: boostn
@@ -348,18 +341,18 @@ set xInp [gate xfp]
 set xInn [gate xfn]
 foreach x [list $xInp $xInn] {
     via via1 $x [expr {$signalBottom - 0.29}]
-    vwire metal2 $x [expr {$signalBottom - 0.29}] $yPad
+    vstrap metal2 $x [expr {$signalBottom - 0.29}] $yPad
     via via2 $x $yPad
 }
 
 # boostp continues up from its bar
 set xBoostp [gate xop]
-vwire metal2 $xBoostp [lane 2] $yPad
+vstrap metal2 $xBoostp [lane 2] $yPad
 via via2 $xBoostp $yPad
 
 # boostn drops from its track over the empty side of xbl
 set xBoostn 60.0
-vwire metal2 $xBoostn 1.25 [track 2]
+vstrap metal2 $xBoostn 1.25 [track 2]
 via via2 $xBoostn [track 2]
 via via2 $xBoostn 1.25
 
@@ -373,7 +366,7 @@ via via2 $xIb 1.9
 set xVdd 54.5
 set xVss 4.5
 foreach {xc y} [list $xVdd [expr {$yBus + 0.3}] $xVss 0.65] {
-    hwire metal2 $y [expr {$xc - 2.0}] [expr {$xc + 2.0}]
+    hstrap metal2 $y [expr {$xc - 2.0}] [expr {$xc + 2.0}]
     for {set i -2} {$i <= 2} {incr i} {
         via via1 [expr {$xc + $i}] $y
         via via2 [expr {$xc + $i}] $y

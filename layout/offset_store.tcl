@@ -10,7 +10,9 @@ snap internal
 
 # helpers
 
-proc fmt {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+source [file join [file dirname [info script]] common.tcl]
+
+proc fmt {v} { format %.3f [snap $v] }
 
 # Cuts are queued and painted last, because metal painted over a contact in
 # Magic replaces it.
@@ -20,14 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
         lappend ::cuts [list $layer $x1 $y1 $x2 $y2]
         return
     }
-    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
-proc hwire {layer y x1 x2 w} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
-}
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
+    paint_rect $layer $x1 $y1 $x2 $y2
 }
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
