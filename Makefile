@@ -22,10 +22,11 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 # the amplifier's layout: each sub-block alone, then the top that places and wires them
 layout: build/layout/amplifier.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 build/layout/amplifier.gds: build/layout/a1.gds build/layout/boost.gds build/layout/a2.gds build/layout/offset_store.gds
 

@@ -14,9 +14,16 @@ import post_loop  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SIMULATION_MINUTES = 5
 # the servo's input on the replica midpoint, by its nets inside A2
-INPUT_GATE, INPUT_DRAIN, INPUT_SOURCE = "mid", "servo", "stail"
+INPUT_GATE, INPUT_DRAIN, INPUT_SOURCE = "mid", "servo", "stb"
 OPEN_GATE = "servo_gate"
 REFRESH = {"open": 0, "closed": 1}
+# the MDAC's shunt switches on X and OUT during the reset, as plain resistors
+S_X_OHMS = 5e3
+S1_OHMS = 40
+VCOM = 1.5
+POINTS_PER_DECADE = 40
+START_HZ = 10
+STOP_HZ = 1e9
 
 
 class NetlistError(ValueError):
@@ -100,9 +107,16 @@ def loop_deck(header, netlist, nodes, refresh):
     """
     body = (ROOT / "benches/amp_loop.sp").read_text().split("\n", 1)[1].split(".control")[0]
     body = replace_once(body, "vinject xa xf dc 0 ac 1\n", "vfeedback xa xf 0\n")
-    body = replace_once(body, "vrf rf 0 0\nvrfb rfb 0 {vdd}\n",
-                        f"vrf rf 0 {{{refresh}*vdd}}\nvrfb rfb 0 {{{1 - refresh}*vdd}}\n")
     body = replace_once(body, ".include ../circuits/bias.sp", f".include {ROOT / 'circuits/bias.sp'}")
+    if refresh:
+        # The refresh is closed only during the reset, so S_Y, S_X and S1 are closed as well. The
+        # switches hold A2's gates, and the bench's own gate holds would only fight them.
+        body = replace_once(body, "vsy sy 0 0\nvsyb syb 0 {vdd}\nvrf rf 0 0\nvrfb rfb 0 {vdd}\n",
+                            "vsy sy 0 {vdd}\nvsyb syb 0 0\nvrf rf 0 {vdd}\nvrfb rfb 0 0\n")
+        body, count = re.subn(r"(?m)^(egate_[np]|rdc_gate_[np]) .*\n", "", body)
+        if count != 4:
+            raise NetlistError(f"expected the two gate holds of benches/amp_loop.sp, found {count} lines")
+        body += f"rsx xf vcom {S_X_OHMS}\nrs1 out vcom {S1_OHMS}\n"
     for name in ("gn", "gp", "vbp"):
         body = body.replace(f"xamp.xa2.{name}", nodes["inner"](name))
     state = "closed" if refresh else "open"
@@ -111,17 +125,29 @@ def loop_deck(header, netlist, nodes, refresh):
 .include {netlist}
 {body.strip()}
 
-vinject {nodes['gate']} {nodes['mid']} dc 0 ac 1
+* The servo exists to hold its midpoint at vcom. Without this hint the operating point at
+* ss_cold fell back on ngspice's transient start.
+.nodeset v({nodes['mid']})={VCOM}
+
+* voltage and then current injected at the break
+.param voltage=1
+vinject {nodes['gate']} {nodes['mid']} dc 0 ac {{voltage}}
+iinject 0 {nodes['mid']} dc 0 ac {{1 - voltage}}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 40 10 1g
-let loop_gain = -v({nodes['mid']}) / v({nodes['gate']})
-let re = real(loop_gain)
-let im = imag(loop_gain)
-wrdata servo_loop_{state}.dat re im
+ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}
+let tv_re = real(-v({nodes['mid']}) / v({nodes['gate']}))
+let tv_im = imag(-v({nodes['mid']}) / v({nodes['gate']}))
+wrdata servo_loop_{state}_voltage.dat tv_re tv_im
+alterparam voltage=0
+reset
+ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}
+let load_re = real(-i(vinject))
+let load_im = imag(-i(vinject))
+wrdata servo_loop_{state}_current.dat load_re load_im
 .endc
 .end
 """
@@ -144,6 +170,31 @@ def run(folder, name, deck):
 
 # figures
 
+def read_table(path, columns):
+    """Frequency and one complex column pair of a wrdata table, by the names in its header."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", *columns]:
+        raise ValueError(f"{path}: expected the columns frequency {' '.join(columns)}")
+    rows = lines[1:]
+    if len(rows) < 2 or any(len(row) != 1 + len(columns) for row in rows):
+        raise ValueError(f"{path}: short or ragged table")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: a value is not a number, or the frequencies do not rise")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def loop_gain(voltage_ratio, load_current):
+    """Loop gain from the voltage run's -v(return)/v(drive) and the current run's current into the load.
+
+    With 1 A injected, the load takes load_current and the current ratio is 1/load_current - 1.
+    Middlebrook's combination (Tv Ti - 1) / (Tv + Ti + 2) is written so that no division by the
+    load current is needed, since the gate takes almost none at low frequency.
+    """
+    share = load_current * (voltage_ratio + 1)
+    return (voltage_ratio - share) / (1 + share)
+
+
 def margins(loops):
     """Crossover and phase margin of each refresh state, and the smaller margin."""
     if set(loops) != set(REFRESH):
@@ -159,6 +210,14 @@ def margins(loops):
         figures[f"{state}_pm_deg"] = margin
     figures["pm_deg"] = min(figures[f"{state}_pm_deg"] for state in REFRESH)
     return figures
+
+
+def read_loop(folder, state):
+    frequency, voltage_ratio = read_table(folder / f"servo_loop_{state}_voltage.dat", ("tv_re", "tv_im"))
+    check, load_current = read_table(folder / f"servo_loop_{state}_current.dat", ("load_re", "load_im"))
+    if check.shape != frequency.shape or not np.allclose(check, frequency, rtol=1e-9):
+        raise ValueError(f"the two runs with the refresh {state} have different frequencies")
+    return frequency, loop_gain(voltage_ratio, load_current)
 
 
 def main():
@@ -180,7 +239,7 @@ def main():
     for state, deck in decks.items():
         run(folder, f"servo_loop_{state}", deck)
         try:
-            loops[state] = post_loop.read_loop(folder / f"servo_loop_{state}.dat")
+            loops[state] = read_loop(folder, state)
         except (OSError, ValueError) as error:
             raise SystemExit(f"servo loop: {error}")
     try:

@@ -32,20 +32,65 @@ xprep mid vbp vdd vdd sg13_hv_pmos w=560u l=0.5u ng=56 as=109.4p ad=106.4p ps=60
 xnref vbn vbn vss vss sg13_hv_nmos w=26u l=0.6u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u  $ sets VBN at 5 uA so that the output runs at 50 uA with its drain at vcom
 xpref vbp vbp vdd vdd sg13_hv_pmos w=56u l=0.5u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  $ diode for VBP, fed by the servo
 xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode
-* servo loop capacitor with a lead zero
-* Without the zero the loop has almost no phase margin while the refresh switches are open.
-* The triode NMOS in series with the capacitor puts the zero below the crossover.
-xcs servo sz cap_cmim w=25u l=25u  $ 0.94 pF, dominant pole of the servo loop, small enough that the servo settles within the first reset after power-up
-xrz sz vdd vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ triode, about 35 to 40 kohm for the zero
+
+* servo loop compensation
+* The loop capacitor sits behind a series rppd, which puts a zero below the crossover. The
+* resistor is on the servo side, so the capacitor's plate parasitics sit on its quiet end.
+xrz0 servo z1 vss rppd w=0.5u l=25u  $ four 25 um fingers, 52 kohm in all: the zero sits near 1.6 MHz
+xrz1 z1 z2 vss rppd w=0.5u l=25u
+xrz2 z2 z3 vss rppd w=0.5u l=25u
+xrz3 z3 sz vss rppd w=0.5u l=25u
+xcs0 sz vss cap_cmim w=25u l=25u  $ 1.9 pF in two units, as much as the start-up leaves room for
+xcs1 sz vss cap_cmim w=25u l=25u
 
 * servo amplifier
 * PMOS inputs with an NMOS mirror, so the mirror diode and the servo output sit at
-* nearly the same voltage and the systematic offset stays small
-xtail stail pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 uA tail
-xsa sa vcom stail stail sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ input on vcom
-xsb servo mid stail stail sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ input on the replica midpoint
-xla sa sa vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
-xlb servo sa vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
+* nearly the same voltage and the systematic offset stays small. The source resistors cut the
+* transconductance to about a quarter of the bare pair's, which keeps the crossover at about
+* 5 MHz, well below the VBP pole, while the tail can still slew the loop capacitor.
+xtail stail pbias vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.9 uA tail, half the bias diode
+xsa sa vcom sta stail sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ input on vcom
+xrsa0 stail a1 vss rppd w=0.5u l=25u  $ 16 fingers of 25 um, 208 kohm of source resistance
+xrsa1 a1 a2 vss rppd w=0.5u l=25u
+xrsa2 a2 a3 vss rppd w=0.5u l=25u
+xrsa3 a3 a4 vss rppd w=0.5u l=25u
+xrsa4 a4 a5 vss rppd w=0.5u l=25u
+xrsa5 a5 a6 vss rppd w=0.5u l=25u
+xrsa6 a6 a7 vss rppd w=0.5u l=25u
+xrsa7 a7 a8 vss rppd w=0.5u l=25u
+xrsa8 a8 a9 vss rppd w=0.5u l=25u
+xrsa9 a9 a10 vss rppd w=0.5u l=25u
+xrsa10 a10 a11 vss rppd w=0.5u l=25u
+xrsa11 a11 a12 vss rppd w=0.5u l=25u
+xrsa12 a12 a13 vss rppd w=0.5u l=25u
+xrsa13 a13 a14 vss rppd w=0.5u l=25u
+xrsa14 a14 a15 vss rppd w=0.5u l=25u
+xrsa15 a15 sta vss rppd w=0.5u l=25u
+xsb servo mid stb stail sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ input on the replica midpoint
+xrsb0 stail b1 vss rppd w=0.5u l=25u  $ the same on the midpoint side
+xrsb1 b1 b2 vss rppd w=0.5u l=25u
+xrsb2 b2 b3 vss rppd w=0.5u l=25u
+xrsb3 b3 b4 vss rppd w=0.5u l=25u
+xrsb4 b4 b5 vss rppd w=0.5u l=25u
+xrsb5 b5 b6 vss rppd w=0.5u l=25u
+xrsb6 b6 b7 vss rppd w=0.5u l=25u
+xrsb7 b7 b8 vss rppd w=0.5u l=25u
+xrsb8 b8 b9 vss rppd w=0.5u l=25u
+xrsb9 b9 b10 vss rppd w=0.5u l=25u
+xrsb10 b10 b11 vss rppd w=0.5u l=25u
+xrsb11 b11 b12 vss rppd w=0.5u l=25u
+xrsb12 b12 b13 vss rppd w=0.5u l=25u
+xrsb13 b13 b14 vss rppd w=0.5u l=25u
+xrsb14 b14 b15 vss rppd w=0.5u l=25u
+xrsb15 b15 stb vss rppd w=0.5u l=25u
+xla sa sa vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load, long because the source resistors refer its mismatch to the input three times over
+xlb servo sa vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
+
+* start-up of the servo
+* After power-up the tail alone would take microseconds to charge the loop capacitor. This
+* PMOS conducts only while the midpoint is a threshold below vcom, which never happens once
+* the servo has settled, and charges the servo node from vcom until the replicas conduct.
+xboost servo mid vcom vcom sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ some microamperes at start-up
 
 * Y clamp
 * Each clamp device matches the output device of its own type at the quiescent density,

@@ -21,11 +21,11 @@ set size {
     xpref     {pmos 14   0.5 4}
     xnref     {nmos 13   0.6 2}
     xsink     {nmos 4    2   1}
-    xtail     {pmos 2    2   1}
+    xtail     {pmos 1    2   1}
     xsa       {pmos 8    1   1}
     xsb       {pmos 8    1   1}
-    xla       {nmos 2    2   1}
-    xlb       {nmos 2    2   1}
+    xla       {nmos 2    4   1}
+    xlb       {nmos 2    4   1}
     xch       {pmos 14   0.5 10}
     xcl       {nmos 10   0.6 2}
     xga       {nmos 1    0.6 1}
@@ -36,7 +36,7 @@ set size {
     xfs       {pmos 2    2   1}
     xpb       {pmos 2    2   1}
     xnb       {nmos 5.2  0.6 1}
-    xrz       {nmos 1    8   1}
+    xboost    {pmos 2    2   1}
 }
 
 # MIM unit sides in um
@@ -224,6 +224,61 @@ proc mim {name side x y} {
     select clear
 }
 
+# rppd fingers of 0.5 um by 25 um in a row, by the lower left corner of their guard ring
+# The generator draws every finger as a resistor of its own. The pad offsets below are those of
+# its cell at this size, drawn without vias on the ends.
+proc resistors {name fingers x y} {
+    global geometry
+    box 0 0 0 0
+    set p [sg13g2::rppd_defaults]
+    dict set p w 0.5
+    dict set p l 25
+    dict set p nx $fingers
+    dict set p bar 0
+    dict set p vias 0
+    dict set p doports 0
+    magic::gencell sg13g2::rppd $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [fmt [expr {$x - $x1}]]um
+    move n [fmt [expr {$y - $y1}]]um
+    select clear
+    dict set geometry $name [dict create x $x y $y]
+}
+
+# centre of finger k's end pad, and of the bottom or top pad row
+proc pad_x {name k} { return [expr {[prop $name x] + 1.27 + $k*0.98}] }
+proc pad_y {name side} {
+    if {$side eq "t"} { return [expr {[prop $name y] + 26.70}] }
+    return [expr {[prop $name y] + 1.20}]
+}
+
+# metal1 across the ends of fingers k and k+1
+proc link {name k side} {
+    set y [pad_y $name $side]
+    rect m1 [expr {[pad_x $name $k]-0.23}] [expr {$y-0.145}] [expr {[pad_x $name [expr {$k+1}]]+0.23}] [expr {$y+0.145}]
+}
+
+# fingers first to last in series, both ends of the chain on the start side
+proc chain {name first last start} {
+    set other [expr {$start eq "t" ? "b" : "t"}]
+    for {set k $first} {$k < $last} {incr k} {
+        link $name $k [expr {($k - $first) % 2 == 0 ? $other : $start}]
+    }
+}
+
+# a chain end up to metal3, and on metal3 to row, there down to a metal2 line unless the row is
+# itself on metal3
+proc tap {name k side row {line m2}} {
+    set x [pad_x $name $k]
+    set y [pad_y $name $side]
+    patch m1 $x $y 0.23 0.2
+    patch via1 $x $y 0.1 0.1
+    via2_pad $x $y 0.1 0.1 0.1
+    vwire m3 $x $y $row 0.36
+    if {$line eq "m2"} { via2_pad $x $row 0.1 0.1 0.08 }
+}
+
 # outline
 set top_edge 75.0
 
@@ -248,7 +303,8 @@ foreach yy [list [expr {$band_bottom - $xcn_cell}] $band_top] {
         incr i
     }
 }
-mim xcs [dict get $mim_side xcs] 65.3 0.4
+mim xcs0 [dict get $mim_side xcs] 65.3 0.4
+mim xcs1 [dict get $mim_side xcs] 102.0 0.4
 mim xgc [dict get $mim_side xgc] 18.6 0.4
 mim xlc [dict get $mim_side xlc] 38.2 0.4
 
@@ -281,13 +337,13 @@ mos xgk 15.5 11.0
 # servo and bias, lower right
 mos xsa 74.0 30.0
 mos xsb 77.34 30.0
-mos xtail 83.78 33.0
+mos xtail 83.78 32.5
 mos xpb 88.12 33.0
-mos xla 74.5 15.0
-mos xlb 79.12 15.0
+mos xla 70.5 15.0
+mos xlb [expr {[prop xla cx] + [halfwidth xla] + 2.24 + [halfwidth xlb]}] 15.0
 mos xsink 84.0 15.0
 mos xnb 88.5 15.0
-mos xrz 98.8 16.0
+mos xboost 96.5 34.0
 
 # output devices, drains in the upper half
 tie xpout 0
@@ -561,13 +617,11 @@ bar xgk t
 vwire m3 16.5 [gate_y xgk t] [expr {$vbn_track+0.2}] 0.4
 via2_pad 16.5 [gate_y xgk t]
 
-# stail: input pair sources and well, tail drain
-tie xsa 1
-tie xsb 0
+# stail: the input pair's wells and the tail drain
 rect m1 [expr {[prop xsa cx]+[prop xsa xo]+0.5}] 26.0 [expr {[prop xsb cx]-[prop xsb xo]-0.5}] 27.0
-rect m1 78.62 32.7 79.4 33.3
+rect m1 78.62 [expr {[prop xtail cy]-0.3}] 79.4 [expr {[prop xtail cy]+0.3}]
 breakout xtail 0 -0.1 0.1 78.9
-rect via1 78.95 32.9 79.15 33.1
+rect via1 78.95 [expr {[prop xtail cy]-0.1}] 79.15 [expr {[prop xtail cy]+0.1}]
 
 # sa: mirror diode and gates
 set sa_line [gate_y xla b]
@@ -576,24 +630,20 @@ via2_pad 72.2 [prop xsa cy] 0.1 0.1 0.1
 vwire m3 72.2 $sa_line [prop xsa cy] 0.4
 via2_pad 72.2 $sa_line
 diode xla 1 b
-hwire m2 $sa_line 72.0 [column xlb 1] 0.29
+hwire m2 $sa_line [expr {[prop xla cx]-1.0}] [expr {[prop xlb cx]+1.0}] 0.29
 tie xla 0
-tie xlb 1
+tie xlb 0
 
-# servo: amplifier output, sink gate, loop capacitor
+# servo: amplifier output and sink gate
 set servo_line 19.0
-set servo_column 63.5
 breakout xsb 1 -0.1 0.1 80.0
 via2_pad 79.8 [prop xsb cy] 0.1 0.1 0.1
 vwire m3 79.8 $servo_line [prop xsb cy] 0.4
 via2_pad 79.8 $servo_line
-breakout xlb 0 -0.1 0.1 76.8
-rect m2 76.8 [expr {[prop xlb cy]-0.1}] 77.2 $servo_line
-hwire m2 $servo_line [expr {$servo_column-0.2}] [expr {[prop xsink cx]+0.2}] 0.4
+breakout xlb 1 -0.1 0.1 80.7
+rect m2 80.3 [expr {[prop xlb cy]-0.1}] 80.7 $servo_line
+hwire m2 $servo_line 79.6 [expr {[prop xsink cx]+0.2}] 0.4
 rect m2 [expr {[prop xsink cx]-0.2}] [gate_y xsink t] [expr {[prop xsink cx]+0.2}] $servo_line
-via2_pad $servo_column $servo_line 0.1 0.1 0.1
-vwire m3 $servo_column 13.5 $servo_line 0.4
-stack $servo_column 13.5 1
 
 # vcom
 set vcom_column 74.0
@@ -636,7 +686,7 @@ via2_pad 86.9 [gate_y xpb b]
 tie xnb 1
 
 # vdd to the tail and the bias diode
-rect m1 81.3 33.5 [expr {[prop xtail cx]-[prop xtail xo]-0.5}] 34.3
+rect m1 81.3 33.2 [expr {[prop xtail cx]-[prop xtail xo]-0.5}] 34.3
 via via1 m1 m2 81.5 33.7 81.7 34.1 0.06
 via2_pad 81.6 33.9 0.1 0.2 0.06
 vwire m3 81.6 33.7 $vdd_track 0.4
@@ -664,25 +714,73 @@ via2_pad 58.5 1.0 0.2 0.2 0.06
 rect m5 54.4 0.4 64.3 1.8
 rect m5 34.8 7.5 38.2 9.0
 
-# gh, gl and servo top plates
+# gh and gl top plates
 hwire m6 12.0 [expr {$gh_column-3.3}] [expr {$gh_column+0.7}] 1.64
 hwire m6 $gl_track [expr {$gh_column-0.7}] [expr {$gh_column+3.3}] 1.64
-hwire m6 13.5 [expr {$servo_column-0.7}] [expr {$servo_column+3.5}] 1.64
 
-# sz: loop capacitor bottom plate to the zero resistor
-# A Metal5 tab on the plate's right edge holds the stack down to xrz.
-set sz_column 92.8
-rect m5 91.5 0.4 94.1 26.6
-breakout xrz 0 -0.1 0.1 $sz_column
-via2_pad $sz_column [prop xrz cy] 0.1 0.1 0.1
-stack $sz_column [prop xrz cy] 0
-tie xrz 1
-rect m1 91.0 15.4 [expr {[prop xrz cx]-[prop xrz xo]-0.5}] 16.6
+# servo loop compensation and the pair's source resistors
+# The 36 fingers sit in two rows at the right edge, the lower row under the second capacitor
+# unit: the zero resistor (fingers 0 to 3) and xsa's source resistor (4 to 19) below, xsb's
+# source resistor above. Each chain has both ends on the side that faces the lines at rows 27.6
+# to 30.0, which run in from the pair on metal2 and drop to the chain ends on metal3.
+resistors xrz_xrsa 20 102.5 0.0
+resistors xrsb 16 104.5 30.8
+chain xrz_xrsa 0 3 t
+chain xrz_xrsa 4 19 t
+chain xrsb 0 15 b
+set stb_row 27.6
+set sta_row 28.4
+set stail_row 29.2
+set servo_row [prop xsb cy]
 
-# zero resistor gate to vdd, from the xpb ring
-rect m1 [expr {[prop xpb cx]+[prop xpb xo]+0.5}] 32.8 [expr {[prop xrz cx]+0.26}] 33.2
-via via1 m1 m2 [expr {[prop xrz cx]-0.2}] 32.8 [expr {[prop xrz cx]+0.2}] 33.2 0.06
-rect m2 [expr {[prop xrz cx]-0.2}] [gate_y xrz t] [expr {[prop xrz cx]+0.2}] 33.2
+# servo to the zero resistor
+hwire m2 $servo_row 79.8 [expr {[pad_x xrz_xrsa 0]+0.1}] 0.2
+tap xrz_xrsa 0 t $servo_row
+
+# sz: zero resistor to the top plates, bottom plates on vss
+stack 97.5 21.0 1
+hwire m6 21.0 89.0 104.0 1.64
+hwire m3 21.0 97.5 [pad_x xrz_xrsa 3] 0.4
+tap xrz_xrsa 3 t 21.0 m3
+rect m5 91.3 0.4 102.6 10.0
+rect m5 64.0 0.4 65.8 1.8
+
+# sta and stb: the pair's sources to their resistors
+breakout xsa 1 [expr {$sta_row-[prop xsa cy]-0.1}] [expr {$sta_row-[prop xsa cy]+0.1}] [expr {[pad_x xrz_xrsa 19]+0.1}]
+tap xrz_xrsa 19 t $sta_row
+breakout xsb 0 [expr {$stb_row-[prop xsb cy]-0.1}] [expr {$stb_row-[prop xsb cy]+0.1}] [expr {[pad_x xrsb 15]+0.1}]
+tap xrsb 15 b $stb_row
+
+# stail from the tail drain to both resistors
+via2_pad 80.5 [prop xtail cy] 0.1 0.1 0.1
+vwire m3 80.5 $stail_row [prop xtail cy] 0.4
+via2_pad 80.5 $stail_row 0.1 0.1 0.1
+hwire m2 $stail_row 80.3 [expr {[pad_x xrz_xrsa 4]+0.1}] 0.2
+tap xrz_xrsa 4 t $stail_row
+tap xrsb 0 b $stail_row
+
+# resistor rings on vss
+hwire m2 1.0 91.5 103.2 0.8
+rect m1 102.8 0.38 103.2 1.4
+rect via1 102.9 0.9 103.1 1.1
+rect m1 121.0 27.4 121.3 31.3
+
+# start-up PMOS: source and well on vcom, drain on the servo line, gate on mid
+set vcom_line 23.0
+set vcom_jog 93.5
+tie xboost 0
+via2_pad $vcom_column $vcom_line 0.1 0.1 0.1
+hwire m2 $vcom_line $vcom_column $vcom_jog 0.4
+via2_pad $vcom_jog $vcom_line 0.1 0.1 0.1
+vwire m3 $vcom_jog $vcom_line [prop xboost cy] 0.4
+via2_pad $vcom_jog [prop xboost cy] 0.1 0.1 0.1
+breakout xboost 0 -0.1 0.1 $vcom_jog
+breakout xboost 1 -0.1 0.1 99.5
+via2_pad 99.5 [prop xboost cy] 0.1 0.1 0.1
+vwire m3 99.5 $servo_row [prop xboost cy] 0.4
+via2_pad 99.5 $servo_row 0.1 0.1 0.1
+hwire m2 $mid_track [expr {[prop xsb cx]-0.2}] [expr {[prop xboost cx]+0.2}] 0.4
+rect m2 [expr {[prop xboost cx]-0.2}] [gate_y xboost t] [expr {[prop xboost cx]+0.2}] $mid_track
 
 # pins in the subcircuit's port order, on metal3 at the top or bottom edge
 set pin [dict create \
