@@ -36,10 +36,12 @@ xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * servo loop compensation
 * The loop capacitor sits behind a series rppd, which puts a zero below the crossover. The
 * resistor is on the servo side, so the capacitor's plate parasitics sit on its quiet end.
-xrz0 servo z1 vss rppd w=0.5u l=25u  $ four 25 um fingers, 52 kohm in all: the zero sits near 1.6 MHz
+xrz0 servo z1 vss rppd w=0.5u l=25u  $ six 25 um fingers, 78 kohm in all: the zero sits near 1.1 MHz
 xrz1 z1 z2 vss rppd w=0.5u l=25u
 xrz2 z2 z3 vss rppd w=0.5u l=25u
-xrz3 z3 sz vss rppd w=0.5u l=25u
+xrz3 z3 z4 vss rppd w=0.5u l=25u
+xrz4 z4 z5 vss rppd w=0.5u l=25u
+xrz5 z5 sz vss rppd w=0.5u l=25u
 xcs0 sz vss cap_cmim w=25u l=25u  $ 1.9 pF in two units, as much as the start-up leaves room for
 xcs1 sz vss cap_cmim w=25u l=25u
 

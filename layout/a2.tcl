@@ -719,14 +719,14 @@ hwire m6 12.0 [expr {$gh_column-3.3}] [expr {$gh_column+0.7}] 1.64
 hwire m6 $gl_track [expr {$gh_column-0.7}] [expr {$gh_column+3.3}] 1.64
 
 # servo loop compensation and the pair's source resistors
-# The 36 fingers sit in two rows at the right edge, the lower row under the second capacitor
-# unit: the zero resistor (fingers 0 to 3) and xsa's source resistor (4 to 19) below, xsb's
+# The 38 fingers sit in two rows at the right edge, the lower row under the second capacitor
+# unit: the zero resistor (fingers 0 to 5) and xsa's source resistor (6 to 21) below, xsb's
 # source resistor above. Each chain has both ends on the side that faces the lines at rows 27.6
 # to 30.0, which run in from the pair on metal2 and drop to the chain ends on metal3.
-resistors xrz_xrsa 20 102.5 0.0
+resistors xrz_xrsa 22 102.5 0.0
 resistors xrsb 16 104.5 30.8
-chain xrz_xrsa 0 3 t
-chain xrz_xrsa 4 19 t
+chain xrz_xrsa 0 5 t
+chain xrz_xrsa 6 21 t
 chain xrsb 0 15 b
 set stb_row 27.6
 set sta_row 28.4
@@ -740,14 +740,14 @@ tap xrz_xrsa 0 t $servo_row
 # sz: zero resistor to the top plates, bottom plates on vss
 stack 97.5 21.0 1
 hwire m6 21.0 89.0 104.0 1.64
-hwire m3 21.0 97.5 [pad_x xrz_xrsa 3] 0.4
-tap xrz_xrsa 3 t 21.0 m3
+hwire m3 21.0 97.5 [pad_x xrz_xrsa 5] 0.4
+tap xrz_xrsa 5 t 21.0 m3
 rect m5 91.3 0.4 102.6 10.0
 rect m5 64.0 0.4 65.8 1.8
 
 # sta and stb: the pair's sources to their resistors
-breakout xsa 1 [expr {$sta_row-[prop xsa cy]-0.1}] [expr {$sta_row-[prop xsa cy]+0.1}] [expr {[pad_x xrz_xrsa 19]+0.1}]
-tap xrz_xrsa 19 t $sta_row
+breakout xsa 1 [expr {$sta_row-[prop xsa cy]-0.1}] [expr {$sta_row-[prop xsa cy]+0.1}] [expr {[pad_x xrz_xrsa 21]+0.1}]
+tap xrz_xrsa 21 t $sta_row
 breakout xsb 0 [expr {$stb_row-[prop xsb cy]-0.1}] [expr {$stb_row-[prop xsb cy]+0.1}] [expr {[pad_x xrsb 15]+0.1}]
 tap xrsb 15 b $stb_row
 
@@ -755,8 +755,8 @@ tap xrsb 15 b $stb_row
 via2_pad 80.5 [prop xtail cy] 0.1 0.1 0.1
 vwire m3 80.5 $stail_row [prop xtail cy] 0.4
 via2_pad 80.5 $stail_row 0.1 0.1 0.1
-hwire m2 $stail_row 80.3 [expr {[pad_x xrz_xrsa 4]+0.1}] 0.2
-tap xrz_xrsa 4 t $stail_row
+hwire m2 $stail_row 80.3 [expr {[pad_x xrz_xrsa 6]+0.1}] 0.2
+tap xrz_xrsa 6 t $stail_row
 tap xrsb 0 b $stail_row
 
 # resistor rings on vss
