@@ -190,9 +190,5 @@ crossing of ff MOS with wcs passives at 3.6 V and 85 C (``make crossings``, extr
      - 3.56 V
      - during falling steps
 
-A2's servo zero resistor, an NMOS with its gate on VDD, holds the whole supply gate to source for
-as long as the channel is powered, 3.60 V at ff_hot (settle bench in the CI run of b2ab37a,
-extracted amplifier), as a switch gate that is on does.
-
 A local rail held at 3.3 V for the switch drivers is the remedy if a product needs the rating
 held at 3.6 V.

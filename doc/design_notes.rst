@@ -124,13 +124,15 @@ Replica servo oscillating between resets
    9.4 MHz at tt with the switches open, and 12 deg with them closed. A larger capacitor alone
    does not help (10 pF gave 27 deg).
 
-   The loop capacitor now has a zero: the 0.94 pF unit is in series with an NMOS in triode (1 um
-   by 8 um, gate on VDD, about 35 to 40 kohm) to VSS. The schematic loop-gain run reads 48 to 49
-   deg with the switches open and 60 to 64 deg with them closed, at tt, ss and ff, with the
-   crossover at 9 to 16 MHz. On the extracted amplifier a 5 uA, 20 ns kick into the midpoint now
-   settles to 1 mV within 0.10 us with the switches open and 0.11 us with them closed, and a 10 mV
-   step on VCOM within 0.17 us, at tt and ss_cold, and no oscillation remains. The amplifier's own
-   phase margin row is unchanged (60.8 deg at ss_cold), and the amplifier covers 36713 um2.
+   The loop capacitor then got a zero: the 0.94 pF unit in series with an NMOS in triode (1 um by
+   8 um, gate on VDD, meant as 35 to 40 kohm) to VSS. The schematic loop-gain run read 48 to 49 deg
+   with the switches open and 60 to 64 deg with them closed, at tt, ss and ff, with the crossover
+   at 9 to 16 MHz. On the extracted amplifier a 5 uA, 20 ns kick into the midpoint then settled to
+   1 mV within 0.10 us with the switches open and 0.11 us with them closed, and a 10 mV step on
+   VCOM within 0.17 us, at tt and ss_cold, and no oscillation remained. The amplifier's own phase
+   margin row was unchanged (60.8 deg at ss_cold), and the amplifier covered 36713 um2. That zero
+   fell short on the extracted amplifier and is now an rppd (see "Servo margin on the extracted
+   amplifier").
 
 Start-up with the servo's lead zero
    At commit be02dc4 the lead zero sat under a servo capacitor of 1.88 pF (two units) with a 1 um
@@ -141,9 +143,88 @@ Start-up with the servo's lead zero
    first column of that line read 3.82 mV against 0.25 mV before the change (row ``startup``, CI
    run of be02dc4, extracted amplifier). A 2 uA tail brought it back to 0.26 mV, but with it the
    amplifier bench's operating point at tt fell to a railed state (R at 0.21 V, OUT at 3.15 V)
-   after gmin and source stepping failed. The capacitor is now the single 0.94 pF unit again, with
-   a longer triode NMOS for the zero, and the fast ramp at ss_cold reads 0.28 mV (CI run of
-   b2ab37a, extracted amplifier).
+   after gmin and source stepping failed. The capacitor went back to the single 0.94 pF unit, with
+   a longer triode NMOS for the zero, and the fast ramp at ss_cold read 0.28 mV (CI run of
+   b2ab37a, extracted amplifier). "Servo start-up with a slower loop" below tells how the present
+   servo gets through the first reset.
+
+Servo margin on the extracted amplifier
+   The ``servo_loop`` bench of ``signoff/amplifier.toml`` breaks the servo at the gate of its
+   midpoint input. It copies the amplifier's netlist with that gate moved to a net of its own (the
+   device is found by its nets, and anything but exactly one such device stops the bench) and
+   drives the gate from the midpoint through a source that injects first a voltage and then a
+   current. With the refresh open it runs the sample-phase set-up of ``amp_loop``. With the
+   refresh closed it runs the reset, in which S_Y, S_X and S1 are closed too. On the extracted
+   amplifier of 446a5c2 it read 37.5 deg at 16.4 MHz (tt), 41.0 deg at 13.8 MHz (ss_cold) and
+   32.8 deg at 19.5 MHz (ff_hot) with the refresh open, and 54.0, 56.0 and 50.4 deg with it closed
+   (this bench, with the input's source net set to the old ``stail``, on that netlist). The triode
+   NMOS read 25.5 kohm at ss_cold and 29.8 kohm at ff_hot instead of 35 to 40 kohm, because its
+   gate sat on VDD, and it held the whole supply gate to source.
+
+   The crossover sat too close to the loop's fast poles: the VBP diode (xpref's 93 uS into about
+   0.6 pF of replica gate, near 24 MHz at tt), the servo's mirror and the servo node behind the
+   zero resistor. A larger zero resistor only moved the crossover up. An rppd of 80 um in place of
+   the NMOS gave 31 deg at 21 MHz and one of 120 um 15 deg at 26 MHz (tt, refresh open, scratch
+   edits of the same netlist). Above the zero the loop gain is the servo's transconductance times
+   the zero resistor times the replicas' own gain, so the crossover has to come down through the
+   transconductance while the zero moves below it. Each input of the servo now has 208 kohm of rppd
+   in its source and the tail is halved to 0.9 uA, which takes each input from 14 uS to about 3 uS,
+   and the zero is 78 kohm of rppd in series with two 0.94 pF units, which puts it near 1.1 MHz.
+   The resistor sits on the servo side and the capacitors' bottom plates on VSS, so the plates'
+   parasitics no longer load the servo node. The row reads 84.4 deg at 6.9 MHz (tt), 86.6 deg at
+   6.5 MHz (ss_cold) and 82.6 deg at 7.3 MHz (ff_hot) with the refresh open, and 92.8, 98.4 and
+   87.5 deg with it closed, at 4.3 to 4.7 MHz (``signoff run signoff/amplifier.toml``, extracted
+   amplifier, commit 8f37ef8).
+
+Servo zero with smaller replicas
+   Replicas at 1:4 or 1:10 of the output devices were tried on the schematic, with xnrep, xprep,
+   xpref and xnref scaled together and the bias output that feeds xnref scaled with them (scratch
+   edits, not kept). The servo's sink then carries a tenth of its current, and its
+   transconductance falls less than the midpoint's capacitance, so the crossover rises by about
+   1.7 times. With a 52 kohm zero (four fingers) the closed refresh at 1:10 read 54.5 deg at
+   ff_hot. With 78 kohm the worst is 66.5 deg at 1:10 and 70.4 deg at 1:4 (both ff_hot), against
+   76.6 deg at 1:1 (``servo_loop`` on the edited schematic netlists, commit 8f37ef8). Leaving
+   xnref at its size gives 66.9 deg at 1:10.
+
+Servo start-up with a slower loop
+   The crossover and the zero fix the ratio of the servo's tail current to its capacitor, so the
+   servo slews its capacitor at about 0.4 V/us, and after a 1 us supply ramp at ss_cold the bias
+   comes up only 0.9 us before the first refresh opens. Without help the servo node reached 0.39 V
+   of its 0.86 V by then and the first column read 3.73 mV (``startup`` at ss_cold, schematic with
+   the servo edited in, scratch run). A PMOS from VCOM to the servo node, gate on the midpoint, now
+   conducts while the midpoint is a threshold below VCOM, which happens only at power-up. A first
+   version fed the capacitor's own node and overshot: the servo node rose to 1.27 V, the midpoint
+   went to the rail and the first column read 23 mV. Fed into the servo node, the start-up current
+   also drops across the zero resistor, which lifts the midpoint and turns the PMOS off in time.
+   The servo node settles about 0.8 us after the bias comes up, and VBP is within 0.4 mV of its
+   final value when the refresh opens at 2.90 us. The row reads 0.33 mV after the fast ramp and
+   0.04 mV after the slow one at ss_cold (``signoff sim signoff/video.toml startup --corner
+   ss_cold``, extracted amplifier, commit 8f37ef8), against 0.28 mV in the CI run of b2ab37a. With
+   the 52 kohm zero it read 0.25 mV (commit 7871780), since the capacitor finished charging sooner.
+   A start-up PMOS twice as wide, or a tail of 1.35 uA, left it at 0.33 mV and 0.32 mV (scratch
+   edits of the extracted netlist), because the last part is the zero's own slow settling rather
+   than the slew.
+
+Servo offset with source resistors
+   The source resistors refer the mirror's mismatch to the input about three times over, the
+   ratio of the mirror's transconductance to that of the degenerated pair. With 1 um by 1 um
+   mirror devices the midpoint sat 26 mV from VCOM at one sigma over 12 mismatch samples at tt,
+   against 5.8 mV before the change (the reset state of the servo bench, schematic, scratch
+   deck). With 2 um by 4 um devices it is 9.0 mV over 16 samples. Through the output devices'
+   18 uS of drain conductance that is 0.16 uA of S1 current at one sigma, small beside the 4.5 uA
+   budget.
+
+Servo loop bench operating point
+   On the schematic at ss_cold the bench's operating point fell back on ngspice's transient start
+   after gmin and source stepping failed. A nodeset of the midpoint at VCOM, the level the servo
+   exists to hold, lets it converge directly. The bench counts a transient start as a failure.
+
+Servo loop bench and the gate's load
+   The first bench injected a voltage only. With the replicas at 1:10 the midpoint's capacitance
+   is no longer large beside the servo input's gate, and the voltage ratio kept a floor of about
+   -8 dB up to 1 GHz, the ratio of the two capacitances, so the gain seemed to cross one a second
+   time. The bench now also injects a current and combines the two runs (Middlebrook's method),
+   which takes the gate's loading out. At 1:1 the two agree within 0.3 deg.
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
@@ -279,6 +360,21 @@ Offset of the drawn amplifier
    The function bench now reads -0.17 mV (tt), -0.16 mV (ss_cold) and -0.21 mV (ff_hot) at code
    512, and 0.57 mV, 0.32 mV and 0.78 mV at the worst column
    (``signoff sim signoff/video.toml function`` at each corner, extracted amplifier).
+
+Servo resistors in A2
+   The servo's 38 rppd fingers (0.5 um by 25 um, drawn by the kit's generator with ``bar 0`` and
+   no vias on their ends) sit in two rows in a new column at A2's right edge, the lower row under
+   the second loop capacitor unit, and are joined in series on Metal1. Their ends reach the pair
+   on four Metal2 lines and drop to the chains on Metal3. Magic writes rppd without the EXTBlock
+   layer (111/0), without which neither the kit's DRC deck nor Magic's GDS reader finds the
+   resistor, so ``make layout`` runs ``layout/extblock.py`` on every GDS it writes. It draws the
+   layer 0.18 um around each resistor's poly. A2 grew from 104.0 um to 128.2 um in width and the
+   amplifier to 39846 um2 (``signoff run signoff/amplifier.toml``, commit 8f37ef8).
+
+Servo tail off the bias line
+   The 0.9 uA tail was first drawn 1 um wide where the 2 um one had been, which put its lower gate
+   contact 0.5 um above the Metal2 line that joins the gates of the PMOS bias mirror, and LVS
+   found pbias in two pieces. The tail now sits 0.5 um lower, so its gate meets the line.
 
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst

@@ -83,8 +83,9 @@ tolerances").
 At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot in this
 run (extracted amplifier) the level shifter reads 4.01 V gate to drain in a kick of under 0.5 ns
 per edge, As1 3.62 V drain to source, and A2 3.60 V gate to source on the servo's zero resistor,
-whose gate sits on VDD. Every other block stays below 3.4 V. doc/design_notes.rst gives the reason
-for each figure above the rating, and the datasheet states them.
+which was then an NMOS with its gate on VDD and is now an rppd resistor. Every other block stays
+below 3.4 V. doc/design_notes.rst gives the reason for each figure above the rating, and the
+datasheet states them.
 
 The S1 current at the end of the reset read at most 1.56 uA over the 30 dc samples of this run
 (extracted amplifier), within the 4.5 uA budget. A2's replicas are 1:1 copies of its output
@@ -94,11 +95,15 @@ at ss_cold, 3.28 uA at tt and 2.88 uA at ff_hot. The schematic spreads wider tha
 (4.92 uA at ss_cold) because the kit draws its 3 nm length offset once for each instance, and the
 schematic writes each device as one instance of many fingers.
 
-A2's replica servo has a lead zero (a triode NMOS under its loop capacitor), because it oscillated
-while the refresh switches were open. A first version with the capacitor doubled left the servo
-unsettled at the end of the first reset after a fast power-up at ss_cold (3.82 mV at the startup
-row in the CI run of be02dc4); with the single capacitor that row reads 0.28 mV at ss_cold.
-doc/design_notes.rst gives the figures.
+A2's replica servo oscillated while the refresh switches were open, and its first lead zero, a
+triode NMOS, left it 33 deg of phase margin on the extracted amplifier. The zero is now 78 kohm of
+rppd in series with 1.9 pF, the servo's inputs have source resistors that bring its crossover down
+to about 7 MHz, and a PMOS from VCOM charges the servo node after power-up. The servo has its own
+row in `signoff/amplifier.toml`, broken at its midpoint input with the refresh open and closed:
+82.6 deg at worst (ff_hot, refresh open) on the extracted amplifier, and the startup row reads
+0.33 mV at ss_cold (`signoff run signoff/amplifier.toml` and `signoff sim signoff/video.toml
+startup --corner ss_cold`, commit 8f37ef8). The design notes give the figures under "Servo margin
+on the extracted amplifier" and the entries after it.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
@@ -143,8 +148,9 @@ As1 (the slew boost), A1 (flipped, with its common-centroid input pair and a gua
 offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with their
 replicas beside them, the level-shift capacitors next to their gate nodes, in a guard ring).
 The blocks are wired in one channel below the row and one above it, and the ports are labelled
-on metal in the schematic's order. It covers about 37000 um2. `signoff run signoff/amplifier.toml`
-checks DRC and LVS, extracts its capacitance and runs the loop bench on the amplifier alone.
+on metal in the schematic's order. It covers about 40000 um2. `signoff run signoff/amplifier.toml`
+checks DRC and LVS, extracts its capacitance and runs the loop benches of the amplifier alone and
+of A2's replica servo.
 `make plots` draws the picture from the built GDS with `doc/plot_layout.py`.
 
 ## Files
@@ -154,7 +160,7 @@ checks DRC and LVS, extracts its capacitance and runs the loop bench on the ampl
 | `circuits/` | one hand-written SPICE subcircuit per block, with the reason for each size beside the device |
 | `rtl/` | the sequencer (`sequencer.sv`) and its wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks, the shared fixture, their measurement code and the generated code vectors |
-| `layout/` | Magic scripts of the amplifier: A1, As1 (`boost`), the offset store and A2, and the top that places and wires them |
+| `layout/` | Magic scripts of the amplifier: A1, As1 (`boost`), the offset store and A2, and the top that places and wires them; `extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors |
 | `signoff/` | the configurations (`video.toml` for the channel, `amplifier.toml` for the drawn amplifier alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the six crossings and the script that writes `doc/crossings.rst`; kept outside `signoff/` so that CI does not run it |
 | `model/` | the Python model: transfer function, INL and DNL, hold droop (`channel.py`), settling and noise (`settling.py`), and the linearity and model benches |
