@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,high_vdd_low_vddc
 
 .PHONY: all rtl codes layout test signoff check plots datasheet crossings refresh-mc clean
@@ -23,10 +24,11 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 # the amplifier's layout: each sub-block alone, then the top that places and wires them
 layout: build/layout/amplifier.gds
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 build/layout/amplifier.gds: build/layout/a1.gds build/layout/boost.gds build/layout/a2.gds build/layout/offset_store.gds
 
