@@ -1,5 +1,9 @@
 * channel testbench fixture
 
+* Gear integration with KLU for every transient of the channel. X and R are high-impedance held
+* nodes, and with the default vntol Newton leaves a residue on them that builds up over a line.
+.option method=gear klu vntol=1e-8
+
 * supplies through 1 ohm, scaled by the deck's profile node (1 V for full supplies)
 evdd vdd_e 0 profile 0 {vdd}
 vdd_source vdd_s vdd_e 0

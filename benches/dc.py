@@ -50,7 +50,6 @@ vrst_source rst_s 0 pwl(0 0 30n 0 31n {{vddc}})
 vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="{ROOT / 'benches/codes/dc.txt'}")
 {fixture()}
-.option method=gear klu vntol=1e-8
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source) v({HOLD_NODE_Y}) v({HOLD_NODE_R})

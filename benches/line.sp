@@ -5,7 +5,6 @@ vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="$ROOT/benches/codes/line.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
-.option method=gear klu vntol=1e-8
 
 .control
 set num_threads=1

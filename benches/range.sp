@@ -5,7 +5,6 @@ vrst_source rst_s 0 pwl(0 0 30n 0 31n {vddc})
 .model vector_source d_source(input_file="$ROOT/benches/codes/range.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
-.option method=gear klu vntol=1e-8
 
 .control
 set num_threads=1

@@ -8,7 +8,6 @@ evcom vcom_s 0 profile 0 1.5
 .model vector_source d_source(input_file="$ROOT/benches/codes/startup.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
-.option method=gear klu vntol=1e-8
 
 .control
 set num_threads=1

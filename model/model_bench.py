@@ -219,7 +219,6 @@ vcom_source vcom_s 0 1.5
 {fixture()}
 vhold_x xchan.x vcom 0
 vhold_out out vcom 0
-.option method=gear klu
 .control
 set num_threads=1
 save {vectors}
