@@ -8,6 +8,10 @@ that covers it. The last column names what runs today; a test that is not built 
 the fixture, the decks and their measurement code were read and the settle and reset waveforms
 were looked at in all three corners. Finding 13 came from a second review of the plan, and
 finding 14 from a transient of the replica servo on its own after the replicas were drawn at 1:1.
+Findings 20 to 26 come from a review of the signed-off channel, which read every netlist, deck,
+measurement script, the model, the logic benches and the flow, read the waveforms of a CI run, ran
+the servo loop on the extracted amplifier and tried mutations of the RTL and of the measurement
+code on scratch copies.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +155,39 @@ finding 14 from a transient of the replica servo on its own after the replicas w
      - A transient of the servo on the extracted amplifier at tt and ss_cold, with a kick on the
        midpoint and a step on VCOM, in both phases (a design run, not kept). ``dc`` and
        ``startup`` at every corner cover the servo's settling within the reset.
+   * - 23
+     - With the reset branch no longer setting the wait state, the sequencer runs a reset and loads
+       columns after a mid-line RST_N without any LINE. Both logic benches pulsed LINE 2 to 6
+       clocks after each RST_N release, before the 17-clock countdown could show, so both printed
+       zero.
+     - serious
+     - Both benches wait 25 clocks after each RST_N release before the next LINE. The mutant is
+       the planted fault ``reset_wait``.
+     - Rows ``logic_bench`` and ``logic_reset`` and the fault ``reset_wait`` on ``logic_bench``
+       (367 failures and 144 unknown outputs on a scratch copy, none without the patch).
+   * - 24
+     - Every point of the range sweep met the error limit at every corner, so the range rows read
+       the sweep's last targets (0.116 V and 2.884 V), not the output's reach.
+     - serious
+     - The sweep goes on in 25 mV steps out to each rail, the figure is the last point before the
+       first miss, and a sweep that passes to its last point says so in its log.
+     - Rows ``range_low`` and ``range_high`` at every corner.
+   * - 25
+     - Swapping the rising and falling steps in the model bench, driving the linearity probes on
+       the wrong bus, subtracting the droop in the dc bench, taking the larger of the sourced and
+       sunk peaks or cutting the flow's derate strings left every test passing, and the swapped
+       edges also passed sign-off.
+     - serious
+     - Each of those paths has a test with a known answer in both orders: the edge rule and the
+       model bench's step bookkeeping on a synthetic settle table, the linearity probes read
+       through a model of the MDAC's switches, the dc sum with unequal errors and droops, the
+       slew bench's smaller peak above the standing current, and the flow's derates read as
+       numbers with an unconstrained slack refused.
+     - pytest (tests/test_measurement_paths.py, tests/test_slew.py). Each mutation above fails at
+       least one test on a scratch copy.
+   * - 26
+     - The README gave the line's first and last column errors from an earlier single run, and said
+       that every other block stays below 3.4 V while the string's switches read 3.43 V.
+     - minor
+     - Every figure of the README is taken from the report of the run it names.
+     - Reading the README against that run's report.
