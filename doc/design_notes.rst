@@ -458,6 +458,16 @@ CI wall time and the analog clock
    maximum step on top saved another 15 % but raised the line's end-of-line error from 2.02 to
    2.67 mV, all of it integration error, so the step stays at 2 ns.
 
+CI wall time of the signed-off channel
+   The fresh-clone CI run of commit b2ab37a took 1190 s on 8 cores with nothing else running. The
+   line bench started 6.3 minutes into the video run, once the 30 dc samples had gone through, and
+   took 10.8 minutes; the faults took 2.4 minutes after it. A run of 2ee9579, whose changes from
+   b2ab37a were in the documents only, gave the same values.csv in 1151 s, and the run of be02dc4
+   before them took 1370 s. Runs before the simulator tolerances changed took 1751 s to 2582 s,
+   with the line bench at 18 to 28 minutes, and one of them (2359 s) ran every bench about 30 %
+   slower than another of the same benches, so the machine's speed moves by that much between
+   runs.
+
 Line drift and simulator tolerances
    Over the 170 columns of the line bench at tt the column-end error moved from -0.37 mV to
    +1.87 mV, with X and R creeping up together. A 30-column copy of the bench at tt traced it to
