@@ -29,8 +29,9 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/amplifier.gds: build/layout/a1.gds build/layout/boost.gds build/layout/a2.gds build/layout/offset_store.gds
 
-codes: benches/channel_bench.py
+codes: benches/channel_bench.py benches/device_voltages.py
 	$(PYTHON) benches/channel_bench.py
+	$(PYTHON) benches/device_voltages.py benches/codes/settle_saves.sp
 
 test: rtl codes
 	$(PYTHON) -m pytest -q tests

@@ -12,8 +12,6 @@ import device_voltages  # noqa: E402
 
 BAND = 20e-3
 ERROR_LIMIT = 5e-3
-# settle.sp saves every node above this supply, 50 mV above the 3.3 V rating
-ALL_NODES_SUPPLY = 3.35
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -59,28 +57,34 @@ def settle():
     last_end = line.end_time(len(line.codes) - 1)
     figures["a2_quiescent_before_ua"] = -bench.average(data, "i(vddo_source)", reset_end - 20e-9, reset_end) * 1e6
     figures["a2_quiescent_after_ua"] = -bench.average(data, "i(vddo_source)", last_end - 20e-9, last_end) * 1e6
-    figures |= device_stress("settle")
+    figures |= device_stress("settle", data[bench.table_scale(data)])
     return figures
 
 
-def device_stress(name):
-    """Largest MOS voltages of each block, from the run's node table above the 3.3 V rating."""
-    raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}_nodes.raw"
+def device_stress(name, times):
+    """Largest MOS voltages of each block, and the largest terminal pair of any MOS less VDD, from the run's nodes."""
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not raw.exists():
-        if not supply <= ALL_NODES_SUPPLY:
-            raise SystemExit(f"{raw.name} is missing at VDD {supply} V")
-        print(f"device voltages are taken above the 3.3 V rating only, this run is at {supply} V")
-        return {}
-    subcircuits = device_voltages.read_subcircuits(sorted((ROOT / "circuits").glob("*.sp")))
-    fixture = device_voltages.logical_lines((ROOT / "benches/channel_fixture.sp").read_text())
-    devices = device_voltages.flatten([line for line in fixture if line.startswith("xchan ")], subcircuits)
-    if not devices:
-        raise SystemExit("no MOS found below the channel")
+    if not 0 < supply < 10:
+        raise SystemExit(f"SIGNOFF_VDD is '{os.environ.get('SIGNOFF_VDD', '')}', so the device voltages have no supply to compare with")
+    raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}_nodes.raw"
+    try:
+        devices = device_voltages.channel_devices(ROOT)
+        nodes = device_voltages.read_raw(raw)
+        slack = 1e-6 * abs(times[-1])
+        if abs(nodes["time"][-1] - times[-1]) > slack or abs(nodes["time"][0] - times[0]) > slack:
+            raise ValueError(f"it spans {nodes['time'][0]:.4g} s to {nodes['time'][-1]:.4g} s, the run {times[0]:.4g} s to {times[-1]:.4g} s")
+        blocks = device_voltages.largest(devices, nodes)
+        excess, path, pair, time = device_voltages.overvoltage(devices, nodes, supply)
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"no device voltages from {raw.name}: {error}")
+
     figures = {}
-    for (block, pair), (value, path) in sorted(device_voltages.largest(devices, device_voltages.read_raw(raw)).items()):
-        print(f"{block} v{pair} {value:.3f} V at {path}")
-        figures[f"vmax_{block}_{pair}_v"] = value
+    for (block, pair_name), (value, where) in sorted(blocks.items()):
+        print(f"{block} v{pair_name} {value:.3f} V at {where}")
+        figures[f"vmax_{block}_{pair_name}_v"] = value
+    print(f"largest terminal pair of any MOS: {excess * 1e3:+.1f} mV from VDD {supply} V, "
+          f"{device_voltages.PAIR_NAMES[pair]} of {path} at {time * 1e6:.4f} us")
+    figures["overvoltage_v"] = excess
     return figures
 
 

@@ -5,23 +5,17 @@ vcom_source vcom_s 0 1.5
 .model vector_source d_source(input_file="$ROOT/benches/codes/settle.txt")
 .include ../circuits/channel.sp
 .include channel_fixture.sp
+* every MOS terminal of the channel, for the device voltages
+.include codes/settle_saves.sp
 .option method=gear klu vntol=1e-8
 
 .control
 set num_threads=1
-* every node is kept above the 3.3 V rating, for the device voltages (50 mV guard against rounding)
-let supply = @evdd[gain]
-if supply > 3.35
-  save all
-else
-  save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
-end
+save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
 tran 0.5n 2.302u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source)
-if supply > 3.35
-  write settle_nodes.raw
-end
+write settle_nodes.raw
 .endc
 .end
