@@ -171,8 +171,12 @@ Device voltages
 
 The kit rates sg13_hv MOS at 3.3 V. Every device whose gate swings over the whole supply uses the
 lengths of that rating (0.6 um NMOS, 0.5 um PMOS), and the supply range goes to 3.6 V, so above
-3.3 V these devices exceed the rating by up to 0.3 V. Three transients go further, read from the
-crossing of ff MOS with wcs passives at 3.6 V and 85 C (``make crossings``, extracted amplifier):
+3.3 V these devices exceed the rating by up to 0.3 V. No MOS in the channel sees more than
+VDD + 0.1 V between any two of its terminals at any corner (row ``device_overvoltage``). The
+largest such voltage is 55.1 mV above VDD at ff_hot, 50.2 mV at tt and 40.7 mV at ss_cold, on a
+level shifter's cascode as its node dips below VSS (settle bench at commit 4ae25a2, extracted
+amplifier), and 57.6 mV fast and hot at 3.0 V in the crossings of the ranges. At ff_hot these
+devices hold more than 3.3 V:
 
 .. list-table::
    :header-rows: 1
@@ -180,19 +184,18 @@ crossing of ff MOS with wcs passives at 3.6 V and 85 C (``make crossings``, extr
    * - block and device
      - voltage
      - duration
-   * - level shifter, cross-coupled PMOS, gate to drain
-     - 4.03 V
-     - at most 0.4 ns an edge
+   * - level shifter, cascode (gate on VDD), gate to source and to bulk
+     - 3.66 V
+     - the supply as long as the channel is powered, 55 mV more for about 1.5 ns in a 2.3 us run
+   * - switch gates and their dummies (string, MDAC, S_Y, A2's refresh), gate to bulk
+     - 3.63 V
+     - the supply while the gate sits at the far rail
    * - As1, PMOS into the boost diode, drain to source
      - 3.62 V
-     - 46 ns of a 2.3 us run
-   * - A2, PMOS refresh dummy, gate to source and drain
-     - 3.56 V
-     - during falling steps
-
-A2's servo zero resistor, an NMOS with its gate on VDD, holds the whole supply gate to source for
-as long as the channel is powered, 3.60 V at ff_hot (settle bench in the CI run of b2ab37a,
-extracted amplifier), as a switch gate that is on does.
+     - 48 ns of a 2.3 us run
+   * - A2, servo zero resistor (NMOS, gate on VDD), gate to source and drain
+     - 3.61 V
+     - as long as the channel is powered
 
 A local rail held at 3.3 V for the switch drivers is the remedy if a product needs the rating
 held at 3.6 V.

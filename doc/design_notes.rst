@@ -178,40 +178,106 @@ Bias current low
    resistor was shortened from 124 um to 109 um.
 
 Level shifter kick at ff_hot
-   When the input falls, the gate-drain capacitance of the 12 um pull-down kicks its drain to
-   -0.23 V for about 1 ns before the cross-coupled PMOS turns on, which puts 3.81 V across two
-   PMOS at ff_hot (shifter bench, schematic). A gated cascode on the pull-downs cut the kick to
-   -0.09 V but stopped the shifter flipping at VDDC 0.95 V in the slow and cold crossing, so the
-   plain form is kept. The figure in the whole channel is given under device voltages below.
+   In the first shifter the 12 um pull-downs took the input pin directly, with the sequencer's
+   50 ps edge behind 1 kohm. When the input fell, the pull-down's gate-drain capacitance drove its
+   drain (node a) to -0.37 V, because the pull-down was off before the other side had fallen and
+   turned the cross-coupled PMOS on, so nothing held the node. On the rising input the same
+   capacitance lifted a 0.16 V above VDD, and the complement inverter's own Miller dip took inb to
+   -0.2 V while b sat at VDD. The settle bench read 4.01 V gate to drain on xp1 at ff_hot (CI run
+   of b2ab37a, extracted amplifier). With the present bench the shifter of 446a5c2 puts the
+   largest terminal pair 413 mV, 422 mV and 382 mV above VDD at ff_hot, tt and ss_cold
+   (``signoff sim signoff/video.toml settle --corner tt,ss_cold,ff_hot --samples 0``, extracted
+   amplifier).
+
+   Four changes keep every node within about 60 mV of the rails. An NMOS cascode with its gate on
+   VDD sits on each pull-down, so a pull-down that turns on lifts only the cascode node, which
+   rests a threshold below VDD, and no longer the latch node. A 1 um keeper on each cascode node,
+   gated by the other side, holds the released side at VSS until the other side falls. 154 fF on
+   the input makes a 0.2 ns edge with the sequencer cell's 1 kohm, and 25 fF on inb slows the
+   complement alike, so the pull-downs' turn-off no longer pulls the cascode nodes far below VSS.
+   The keepers fight the latch's regeneration, so the loads went from 0.5 um to 0.7 um long to
+   keep the flip at VDDC 0.95 V, slow, -20 C and VDD 3.6 V (21 ns there, outside the VDDC range).
+
+   At commit 4ae25a2 the settle bench reads 55.1 mV, 50.2 mV and 40.7 mV at ff_hot, tt and
+   ss_cold, 55.7 mV at worst over the 5 mismatch samples at ff_hot and 41.5 mV over those at
+   ss_cold (``signoff sim signoff/video.toml settle --corner CORNER``, extracted amplifier), each
+   time gate to source on a cascode as its node dips below VSS. The delay into 3 pF grew from
+   3.92 ns to 7.21 ns at ss_cold and from 3.75 ns to 7.03 ns at ss_cold with VDD 3.6 V and VDDC
+   1.08 V (shifter bench, schematic). The 2 V step settles within 1 ns of before (129.8 ns against
+   129.4 ns at ss_cold, 134.9 ns against 134.1 ns at ff_hot).
+
+   Attempts that failed, each in a block deck of the shifter alone (schematic, the same input
+   drive and 3 pF loads) unless a bench is named:
+
+   * cap_cmim of 55 fF, 104 fF and 204 fF on a and b. The kick fell to -0.18 V, -0.12 V and
+     -0.07 V at ff_hot, but the delay grew to 6.3 ns, 8.3 ns and 12.3 ns at ss_cold, and inb still
+     dipped below VSS with b at VDD, 0.16 V beyond the supply on xn2.
+   * A gated cascode on the pull-downs, from the first design. It cut the kick to -0.09 V but
+     stopped the shifter flipping at VDDC 0.95 V in the slow and cold crossing.
+   * Skewed VDDC buffers that turn each pull-down on fast and off slowly, so that the other side
+     falls first: 70 mV to 100 mV beyond the supply and 6.4 ns to 10.7 ns at ss_cold, with the
+     margin resting on the ratio of two delays.
+   * Each pull-down gate from a NAND of the input and the other side's buffer, so that it turns
+     off only once the other side has fallen. The NAND's PMOS pulled the gates 0.1 V to 0.17 V
+     below VSS through its gate-drain capacitance while the drains sat at VDD.
+   * Keepers on a and b alone, with the pin still on the pull-down gate: the 50 ps edge drove a to
+     -0.18 V at ff_hot past a 1 um keeper. Keepers of 4 um held it, but left the latch at
+     a = 2.1 V at VDDC 0.95 V, slow, -20 C and VDD 3.6 V.
+   * Keepers on a and b with a 12.8 kohm rppd in the input (commit 9d86821): 49 mV to 54 mV at
+     the three corners in the settle bench, 6.34 ns at ss_cold, but the channel's operating point
+     then failed ("timestep too small" before the first step) in the settle bench at the crossing
+     of slow MOS, -20 C, VDD 3.6 V and VDDC 1.08 V, and on sample 3 of slow MOS with bcs passives
+     at 3.0 V and -20 C (``signoff sim crossings/crossings.toml shifter settle``). The operating
+     point alone, run on the settle deck at those slow and cold points for the nominal devices and
+     fixed seeds, failed 4 times in 32 with that shifter, 3 in 44 with an NMOS in place of the
+     rppd, 3 in 44 with the rppd and no keepers, and 6 in 41 with a VDDC inverter pair in place of
+     the RC. The shifter of 446a5c2 failed none of 56, the present one none of 41. The failures are
+     solver's: KLU reports singular pivots, most often at the internal nodes of the string's rppd
+     units, and the first failing point solved once those units were plain resistors, or with the
+     Sparse solver, which takes 40 % longer over the run. Which part of each addition upsets the
+     homotopy was not found. The present shifter keeps the first design's input path, the pin on
+     the pull-down gate and on the inverter, and shapes the edge with a capacitor alone. Its 41
+     clean points do not prove the operating point safe, so a bench that stops before its first
+     step at a slow and cold point should be read with this entry in mind.
+   * Cascodes with keepers and no input capacitor: 77 mV to 112 mV at the fast corners with
+     keepers of 1 um to 3 um, because the sharp edge still pulls the cascode node below VSS as a
+     pull-down turns off. Keepers of 4 um gave 67 mV, but the delay reached 9.26 ns slow and hot.
 
 Device voltages
-   The settle bench saves every node when VDD is above 3.35 V, and its post script prints the
-   largest gate-source, gate-drain and drain-source voltage of each block's MOS over the run
-   (``vmax_BLOCK_PAIR_v``). Three figures exceed the 3.6 V supply. All come from the run of the
-   crossing of ff MOS with wcs passives at 3.6 V and 85 C in ``make crossings`` (extracted
-   amplifier, the rest schematic), read from its saved nodes.
+   The settle bench keeps every MOS terminal node of the channel at every corner. The list of
+   nodes is generated from the schematics by ``make codes``. It costs 2 % of the run time at tt,
+   where saving every node costs 4.5 % and writes a 108 MB node file (the tt deck of commit
+   bb04162, run by hand). The post script prints the largest gate-source, gate-drain and
+   drain-source voltage of each block's MOS (``vmax_BLOCK_PAIR_v``) and the largest voltage
+   between any two terminals of any MOS, bulk included, less VDD (``overvoltage_v``), with the
+   device, the pair and the time. A node missing from the run, or a missing node file, fails the
+   bench. Row ``device_overvoltage`` holds that figure to 0.1 V at every corner.
 
-   * Level shifter, 4.03 V gate to drain and 3.96 V drain to source on the cross-coupled PMOS
-     (xp1). When the input falls, node a is kicked to -0.37 V through the pull-down's
-     gate-drain capacitance while the complement input kicks node b 0.08 V above VDD. Each edge
-     holds the gate-drain voltage above 3.6 V for at most 0.4 ns (0.81 ns in all over the
-     2.3 us run for the worst shifter). No remedy tried so far cuts the kick and still flips at
-     VDDC 0.95 V (see the kick above), so it stays as a transient overstress of the 3.3 V rating,
-     and the datasheet states it with the other device voltages above the rating.
+   In the six crossings of the ranges (``signoff sim crossings/crossings.toml shifter settle``, a
+   few crossings at a time, commit 4ae25a2, extracted amplifier, nominal devices and 5 mismatch
+   samples each) the figure reads 57.6 mV at worst on the nominal devices and 58.5 mV over the
+   samples, both fast and hot at 3.0 V. The shifter's delay there reads 7.91 ns at worst (slow and
+   hot) and 7.46 ns with VDD 3.6 V and VDDC 1.08 V, and the 2 V step settles within 145.4 ns.
+
+   Several devices stay above the kit's 3.3 V rating at 3.6 V, within the supply and the row.
+   These figures are from the settle bench at ff_hot at commit 4ae25a2 (extracted amplifier).
+
+   * The level shifters' cascodes, 3.66 V gate to source while a cascode node dips 55 mV below VSS
+     as its pull-down turns off, for about 1.5 ns in the 2.3 us run. Their gates sit on VDD, so
+     they hold the whole supply gate to bulk for as long as the channel is powered, and every
+     shifter device that is off holds it across its channel.
+   * Every switch gate (string, MDAC, S_Y and A2's refresh switches) and every dummy beside one
+     holds the whole supply gate to bulk while its gate sits at the far rail, up to 3.63 V while
+     its shifter's output passes VDD on an edge.
    * As1, 3.62 V drain to source on the PMOS copy into the tail boost diode (xon), because the
-     boost node dips 18 mV below VSS during the steps. It stays above 3.6 V for 46 ns of the run,
-     by 18 mV at most.
-   * A2's PMOS refresh dummy reads 3.56 V gate to source and gate to drain: its gate sits at
-     VSS while the refresh is open, and the PMOS gate node that it sits on rises to 3.56 V
-     when A2 turns its PMOS off during a falling step. It is within the supply and above the
-     3.3 V rating, as the architecture expects of every device whose gate swings the supply.
+     boost node dips 15 mV below VSS during the steps, for 48 ns of the run.
    * A2's servo zero resistor (xrz) has its gate on VDD and its source on VSS, so it holds the
-     whole supply, 3.60 V at ff_hot, for as long as the channel is powered (settle bench at
-     ff_hot in the CI run of b2ab37a). That is within the supply and 0.3 V above the rating, the
-     same stress as a switch gate that is on.
+     whole supply, 3.60 V gate to source and 3.61 V gate to drain, for as long as the channel is
+     powered, as a switch gate that is on does.
 
-   The other blocks stay below 3.45 V (string switches 3.43 V, A2's output PMOS 3.27 V drain to
-   source, A1 3.05 V, the bias 2.62 V).
+   The largest voltage of any other kind stays at 3.44 V or less (the string's PMOS tap switches
+   3.44 V gate to source, A2's output PMOS 3.23 V drain to source, A1 3.21 V drain to bulk, the
+   bias 3.07 V drain to bulk).
 
 Amplifier layout
 ----------------

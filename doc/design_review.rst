@@ -57,8 +57,9 @@ finding 14 from a transient of the replica servo on its own after the replicas w
        (PMOS). The supply range stays as specified, and the datasheet states that these devices
        exceed the rating by up to 0.3 V above 3.3 V.
      - The ``settle`` bench prints the largest gate-source, gate-drain and drain-source voltage of
-       each block in every run above 3.3 V, so at ff_hot. doc/design_notes.rst gives the figures
-       and the reason for each one above 3.6 V.
+       each block at every corner, and row ``device_overvoltage`` holds the largest voltage
+       between any two terminals of any MOS to VDD + 0.1 V. The design notes give the figures and
+       the reason for each one above 3.3 V.
    * - 5
      - A folded cascode delivers no more than its folding current, so boosting the tail alone
        leaves Y slewing at about 25 uA and drives the input device into triode.
@@ -135,7 +136,8 @@ finding 14 from a transient of the replica servo on its own after the replicas w
      - serious
      - The level shifter is sized at slow and cold with VDD 3.6 V and VDDC 1.08 V.
      - Row ``shifter_flip_high_vdd_low_vddc`` of the ``shifter`` bench, at ss_cold with VDD 3.6 V
-       and VDDC 1.08 V, each output into 3 pF: 3.75 ns against 10 ns
+       and VDDC 1.08 V, each output into 3 pF: 7.03 ns against 10 ns at commit 4ae25a2, 3.75 ns
+       before the cascodes and keepers
        (``signoff sim signoff/video.toml shifter --corner ss_cold --at vdd=3.6 --at vddc=1.08``,
        schematic).
    * - 14

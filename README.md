@@ -80,11 +80,15 @@ not the circuit's: every bench now runs with SPICE's truncation tolerance and th
 with a voltage tolerance of 10 nV, as doc/design_notes.rst explains ("Line drift and simulator
 tolerances").
 
-At 3.6 V the settle bench prints the largest voltage across each block's devices. At ff_hot in this
-run (extracted amplifier) the level shifter reads 4.01 V gate to drain in a kick of under 0.5 ns
-per edge, As1 3.62 V drain to source, and A2 3.60 V gate to source on the servo's zero resistor,
-whose gate sits on VDD. Every other block stays below 3.4 V. doc/design_notes.rst gives the reason
-for each figure above the rating, and the datasheet states them.
+At 3.6 V the settle bench of this run printed the largest voltage across each block's devices.
+At ff_hot (extracted amplifier) the level shifter read 4.01 V gate to drain in a kick of under
+0.5 ns per edge, As1 3.62 V drain to source, and A2 3.60 V gate to source on the servo's zero
+resistor, whose gate sits on VDD. Every other block stayed below 3.4 V. Since then the bench keeps
+every MOS terminal at every corner, and row `device_overvoltage`, which this run did not have,
+holds the largest voltage between any two terminals of any MOS to VDD + 0.1 V. The level shifter
+now has cascodes, keepers and an input capacitor, and the row reads 55.1 mV at worst over tt,
+ss_cold and ff_hot (settle bench at commit 4ae25a2, extracted amplifier). doc/design_notes.rst
+gives the reason for each figure above the rating, and the datasheet states them.
 
 The S1 current at the end of the reset read at most 1.56 uA over the 30 dc samples of this run
 (extracted amplifier), within the 4.5 uA budget. A2's replicas are 1:1 copies of its output
