@@ -173,9 +173,9 @@ def overvoltage(devices, table, supply):
         volts = [np.broadcast_to(node_voltage(table, node), times.shape) for node in nodes]
         for pair, first, second in TERMINAL_PAIRS:
             across = np.abs(volts[first] - volts[second])
-            index = int(np.argmax(across))
             if not np.all(np.isfinite(across)):
                 raise ValueError(f"{path}: a terminal voltage is not finite")
+            index = int(np.argmax(across))
             if worst is None or across[index] - supply > worst[0]:
                 worst = (float(across[index] - supply), path, pair, float(times[index]))
     if worst is None:

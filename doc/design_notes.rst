@@ -238,7 +238,9 @@ Level shifter kick at ff_hot
      homotopy was not found. The present shifter keeps the first design's input path, the pin on
      the pull-down gate and on the inverter, and shapes the edge with a capacitor alone. Its 41
      clean points do not prove the operating point safe, so a bench that stops before its first
-     step at a slow and cold point should be read with this entry in mind.
+     step at a slow and cold point should be read with this entry in mind. With it, the function
+     bench at the three corners and the dc bench's 10 samples at ss_cold ran to their end
+     (0.41 mV and 1.51 mV at worst, commit 480fe72, extracted amplifier).
    * Cascodes with keepers and no input capacitor: 77 mV to 112 mV at the fast corners with
      keepers of 1 um to 3 um, because the sharp edge still pulls the cascode node below VSS as a
      pull-down turns off. Keepers of 4 um gave 67 mV, but the delay reached 9.26 ns slow and hot.
