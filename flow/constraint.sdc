@@ -18,7 +18,8 @@ set_false_path -from [get_ports rst_n]
 
 # Each output drives one level shifter, which takes up to 10 ns, and every switch must be set
 # before the next rising edge. S1 leaves on the falling edge, so it gets half a period.
-set_load 0.01 [all_outputs]
+# The level shifter's input, with the capacitor that slows its edge, is about 185 fF.
+set_load 0.2 [all_outputs]
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
