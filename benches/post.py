@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).parent))
 import channel_bench as bench  # noqa: E402
 import device_voltages  # noqa: E402
@@ -119,26 +117,6 @@ def line():
     return figures
 
 
-def slew():
-    data = table("slew")
-    line = bench.SCHEDULES["slew"]()[0]
-    times = data[bench.table_scale(data)]
-
-    def quiet(column):
-        stop = line.end_time(column)
-        return -bench.average(data, "i(vddo_source)", stop - 20e-9, stop)
-
-    window = (times >= line.load_time(1)) & (times <= line.end_time(3))
-    sourced = float(np.max(-data["i(vddo_source)"][window]))
-    sunk = float(np.max(data["i(vsso_source)"][window]))
-    quiescent = max(quiet(0), quiet(len(line.codes) - 1))
-    if quiescent <= 0:
-        raise SystemExit("no quiescent current found at VDDO")
-    peak = min(sourced, sunk)
-    return {"peak_ma": peak * 1e3, "peak_ratio": peak / quiescent, "sourced_ma": sourced * 1e3,
-            "sunk_ma": sunk * 1e3, "quiescent_ua": quiescent * 1e6}
-
-
 def startup():
     errors = bench.column_errors(table("startup"), bench.SCHEDULES["startup"]())
     return {"fast_ramp_error_mv": abs(errors[0]) * 1e3, "slow_ramp_error_mv": abs(errors[1]) * 1e3,
@@ -171,8 +149,7 @@ def reach(targets, errors):
     return best
 
 
-BENCHES = {"settle": settle, "function": function, "line": line, "slew": slew, "startup": startup,
-           "range": output_range}
+BENCHES = {"settle": settle, "function": function, "line": line, "startup": startup, "range": output_range}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

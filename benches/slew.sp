@@ -1,18 +1,0 @@
-* peak output current on 2 V steps
-vprofile profile 0 1
-vrst_source rst_s 0 pwl(0 0 30n 0 31n {vddc})
-vcom_source vcom_s 0 1.5
-.model vector_source d_source(input_file="$ROOT/benches/codes/slew.txt")
-.include ../circuits/channel.sp
-.include channel_fixture.sp
-.option method=gear klu vntol=1e-8
-
-.control
-set num_threads=1
-save v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
-tran 0.5n 2.602u 0 2n
-set wr_singlescale
-set wr_vecnames
-wrdata slew.dat v(vc) v(vcom) v(vrt) v(vrb) i(vddo_source) i(vsso_source)
-.endc
-.end
