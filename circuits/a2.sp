@@ -3,19 +3,24 @@
 .subckt a2 y out r vcom rf rfb vbn vdd vss vddo vsso
 
 * output devices
-xnout out gn vsso vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ 50 uA in moderate inversion, 2.5 mA peak sink within the clamped swing at tt
-xpout out gp vddo vddo sg13_hv_pmos w=560u l=0.5u ng=56 as=109.4p ad=106.4p ps=601.88u pd=581.28u  $ 50 uA at 0.9 uA per 10 um, 2.1 mA peak source within the clamped swing at tt
+xnout out gn vsso vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ 45 uA in moderate inversion, 2.6 mA peak sink within the clamped swing at tt
+xpout out gp vddo vddo sg13_hv_pmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u  $ 45 uA at 0.75 uA per 10 um, 2.3 mA peak source within the clamped swing at tt
 
 * level-shift caps, top plate on the held gate node
-* four units each, since the kit's MIM cell stops at 30 um a side
-xcn0 gn y cap_cmim w=16.25u l=16.25u  $ 1.6 pF in all, about 5 times the NMOS gate
-xcn1 gn y cap_cmim w=16.25u l=16.25u
-xcn2 gn y cap_cmim w=16.25u l=16.25u
-xcn3 gn y cap_cmim w=16.25u l=16.25u
-xcp0 gp y cap_cmim w=26u l=26u  $ 4 pF in all, about 4.5 times the PMOS gate
-xcp1 gp y cap_cmim w=26u l=26u
-xcp2 gp y cap_cmim w=26u l=26u
-xcp3 gp y cap_cmim w=26u l=26u
+* Units, since the kit's MIM cell stops at 30 um a side. Each gate node is kicked by its own
+* device's drain overlap when OUT moves, so the NMOS node gets more capacitance than its gate
+* needs: with 1.6 pF its share was 2.5 times the PMOS node's, and the standing current rose from
+* 51 uA to 65 uA between OUT at 1.5 V and at 2.5 V.
+xcn0 gn y cap_cmim w=26u l=16.25u  $ 5.3 pF in all, about 17 times the NMOS gate
+xcn1 gn y cap_cmim w=26u l=26u
+xcn2 gn y cap_cmim w=26u l=16.25u
+xcn3 gn y cap_cmim w=26u l=26u
+xcn4 gn y cap_cmim w=26u l=26u
+xcn5 gn y cap_cmim w=26u l=26u
+xcp0 gp y cap_cmim w=27u l=26u  $ 4.2 pF in all, about 4.5 times the PMOS gate
+xcp1 gp y cap_cmim w=27u l=26u
+xcp2 gp y cap_cmim w=27u l=26u
+xcp3 gp y cap_cmim w=27u l=26u
 
 * refresh switches
 xrn gn rf vbn vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NMOS on the NMOS gate node so its junctions stay reverse-biased
@@ -24,13 +29,13 @@ xrp gp rfb vbp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xrn_dummy gn rfb gn vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp_dummy gp rf gp vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* replica stack at 1:1 with its midpoint servoed to vcom
-* Replica mismatch is what S1 carries during the reset, so the replicas are as large as the
-* output devices. In a mismatch sample it reached 8.4 uA at 1:10 and 5.7 uA at 1:2.
-xnrep mid vbn vss vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ copy of the output NMOS
-xprep mid vbp vdd vdd sg13_hv_pmos w=560u l=0.5u ng=56 as=109.4p ad=106.4p ps=601.88u pd=581.28u  $ copy of the output PMOS
-xnref vbn vbn vss vss sg13_hv_nmos w=26u l=0.6u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u  $ sets VBN at 5 uA so that the output runs at 50 uA with its drain at vcom
-xpref vbp vbp vdd vdd sg13_hv_pmos w=56u l=0.5u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u  $ diode for VBP, fed by the servo
+* replica stack at 1:5 with its midpoint servoed to vcom
+* Replica mismatch is what S1 carries during the reset. Each replica is drawn as two halves, one
+* at each end of its output device's row, so that a linear gradient cancels.
+xnrep mid vbn vss vss sg13_hv_nmos w=40u l=0.6u ng=4 as=13.6p ad=7.6p ps=82.72u pd=41.52u  $ 10 um fingers as in the output NMOS
+xprep mid vbp vdd vdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28.8p ad=22.8p ps=165.76u pd=124.56u  $ 10 um fingers as in the output PMOS
+xnref vbn vbn vss vss sg13_hv_nmos w=29u l=0.6u ng=2 as=9.86p ad=5.51p ps=59.36u pd=29.76u  $ sets VBN at 5 uA so that the output runs at 45 uA with its drain at vcom
+xpref vbp vbp vdd vdd sg13_hv_pmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ diode for VBP, fed by the servo, 1.2 uA
 xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode
 * servo loop capacitor with a lead zero
 * Without the zero the loop has almost no phase margin while the refresh switches are open.
@@ -51,7 +56,7 @@ xlb servo sa vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * Each clamp device matches the output device of its own type at the quiescent density,
 * so its turn-on follows the quiescent gate drive over process.
 xch vss gh y y sg13_hv_pmos w=140u l=0.5u ng=10 as=30.8p ad=26.6p ps=172.4u pd=143.8u  $ own well, 12 uA at the quiescent density of the output PMOS
-xcl vdd gl y vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ takes 40 uA to 100 uA of A1 current within 0.1 V
+xcl vdd gl y vss sg13_hv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one finger, so that Y clamps about 10 mV lower for more PMOS drive
 
 * high clamp gate about 0.1 V below R
 * The two devices share a source, so the body effect cancels and only the density ratio sets the shift.

@@ -10,16 +10,18 @@ snap internal
 
 # device sizes: type, width per finger, length, fingers
 set size {
-    xpout     {pmos 10   0.5 56}
-    xprep     {pmos 10   0.5 56}
+    xpout     {pmos 10   0.5 60}
+    xprep_a   {pmos 10   0.5 6}
+    xprep_b   {pmos 10   0.5 6}
     xnout     {nmos 10   0.6 20}
-    xnrep     {nmos 10   0.6 20}
+    xnrep_a   {nmos 10   0.6 2}
+    xnrep_b   {nmos 10   0.6 2}
     xrp       {pmos 1    0.5 1}
     xrp_dummy {pmos 0.5  0.5 1}
     xrn       {nmos 1    0.6 1}
     xrn_dummy {nmos 0.5  0.6 1}
-    xpref     {pmos 14   0.5 4}
-    xnref     {nmos 13   0.6 2}
+    xpref     {pmos 14   0.5 1}
+    xnref     {nmos 14.5 0.6 2}
     xsink     {nmos 4    2   1}
     xtail     {pmos 2    2   1}
     xsa       {pmos 8    1   1}
@@ -27,7 +29,7 @@ set size {
     xla       {nmos 2    2   1}
     xlb       {nmos 2    2   1}
     xch       {pmos 14   0.5 10}
-    xcl       {nmos 10   0.6 2}
+    xcl       {nmos 10   0.6 1}
     xga       {nmos 1    0.6 1}
     xgb       {nmos 10   0.6 2}
     xgs       {pmos 2    2   1}
@@ -39,8 +41,8 @@ set size {
     xrz       {nmos 1    8   1}
 }
 
-# MIM unit sides in um
-set mim_side {xcp 26 xcn 16.25 xcs 25 xgc 15 xlc 15}
+# MIM unit sides in um, width by length where they differ
+set mim_side {xcp {27 26} xcn {26 26} xcn_short {26 16.25} xcs 25 xgc 15 xlc 15}
 
 # drawing helpers
 
@@ -196,7 +198,6 @@ proc via2_pad {x y {hw 0.1} {hh 0.1} {grow 0.045}} {
 }
 
 # stack from metal3 to a bottom plate, or to a top plate on metal6
-# Its metal4 pad is the only metal4 in the block.
 proc stack {x y top} {
     patch m3 $x $y 0.6 0.6
     patch m4 $x $y 0.6 0.6
@@ -209,12 +210,12 @@ proc stack {x y top} {
     }
 }
 
-# MIM unit by its lower left corner
+# MIM unit by its lower left corner; a side given as {w l} draws a rectangle
 proc mim {name side x y} {
     box 0 0 0 0
     set p [sg13g2::cap_cmim_defaults]
-    dict set p w $side
-    dict set p l $side
+    dict set p w [lindex $side 0]
+    dict set p l [lindex $side end]
     dict set p doports 0
     magic::gencell sg13g2::cap_cmim $name {*}$p
     select cell $name
@@ -228,12 +229,17 @@ proc mim {name side x y} {
 set top_edge 75.0
 
 # capacitor arrays
+# Cells sit 0.6 apart, so that the top plates of neighbouring units keep their spacing.
 set band_bottom 44.65
 set band_top 47.25
-set xcp_cell [expr {[dict get $mim_side xcp] + 1.2}]
-set xcn_cell [expr {[dict get $mim_side xcn] + 1.2}]
-set xcp_columns {0.4 28.2}
-set xcn_columns {56.0 74.05}
+set xcp_cell [expr {[lindex [dict get $mim_side xcp] 1] + 1.2}]
+set xcp_width [expr {[lindex [dict get $mim_side xcp] 0] + 1.2}]
+set xcn_cell [expr {[lindex [dict get $mim_side xcn] 1] + 1.2}]
+set xcn_short_cell [expr {[lindex [dict get $mim_side xcn_short] 1] + 1.2}]
+set xcn_width [expr {[lindex [dict get $mim_side xcn] 0] + 1.2}]
+set xcp_columns [list 0.4 [expr {0.4 + $xcp_width + 0.6}]]
+set xcn_x0 [expr {[lindex $xcp_columns 1] + $xcp_width + 0.6}]
+set xcn_columns [list $xcn_x0 [expr {$xcn_x0 + $xcn_width + 0.6}] [expr {$xcn_x0 + 2*($xcn_width + 0.6)}]]
 set i 0
 foreach yy [list [expr {$band_bottom - $xcp_cell}] $band_top] {
     foreach xx $xcp_columns {
@@ -241,32 +247,43 @@ foreach yy [list [expr {$band_bottom - $xcp_cell}] $band_top] {
         incr i
     }
 }
+# The two left NMOS columns are short below the band, clear of the servo capacitor.
+set xcn_bottom {}
 set i 0
-foreach yy [list [expr {$band_bottom - $xcn_cell}] $band_top] {
-    foreach xx $xcn_columns {
-        mim xcn$i [dict get $mim_side xcn] $xx $yy
-        incr i
-    }
+foreach xx $xcn_columns kind {xcn_short xcn_short xcn} {
+    set cell [expr {[lindex [dict get $mim_side $kind] 1] + 1.2}]
+    lappend xcn_bottom [expr {$band_bottom - $cell}]
+    mim xcn$i [dict get $mim_side $kind] $xx [expr {$band_bottom - $cell}]
+    incr i
+    mim xcn$i [dict get $mim_side xcn] $xx $band_top
+    incr i
 }
 mim xcs [dict get $mim_side xcs] 65.3 0.4
 mim xgc [dict get $mim_side xgc] 18.6 0.4
 mim xlc [dict get $mim_side xlc] 38.2 0.4
 
 # output row, centred on the capacitor band
+# Each output device has half of its replica at either end, so that a linear gradient in any
+# direction gives the replica the same shift as the output device. PMOS wells of vdd and vddo
+# keep 1.9 apart, and the NMOS row starts 4.65 from the last PMOS well as before.
 set out_row [expr {($band_bottom + $band_top)/2.0}]
-mos xpout 27.0 $out_row
-mos xnout 68.3 $out_row
-mos xnrep [expr {[prop xnout cx] + [halfwidth xnout] + 2.24 + [halfwidth xnrep]}] $out_row
+set well_gap 1.9
+mos xprep_a [expr {1.08 + [halfwidth xprep_a] + 1.28}] $out_row
+mos xpout [expr {[prop xprep_a cx] + [halfwidth xprep_a] + 2*1.28 + $well_gap + [halfwidth xpout]}] $out_row
+mos xprep_b [expr {[prop xpout cx] + [halfwidth xpout] + 2*1.28 + $well_gap + [halfwidth xprep_b]}] $out_row
+mos xnrep_a [expr {[prop xprep_b cx] + [halfwidth xprep_b] + 1.28 + 4.65 + 0.97 + [halfwidth xnrep_a]}] $out_row
+mos xnout [expr {[prop xnrep_a cx] + [halfwidth xnrep_a] + 2.3 + [halfwidth xnout]}] $out_row
+mos xnrep_b [expr {[prop xnout cx] + [halfwidth xnout] + 2.3 + [halfwidth xnrep_b]}] $out_row
 
-# replica and refresh row above
-# The wells of xprep, xpref and xrp overlap by 0.6, so the vdd wells merge.
-mos xprep [prop xpout cx] 60.7
-mos xpref [expr {[prop xprep cx] + [prop xprep xo] + 1.28 - 0.6 + 1.28 + [halfwidth xpref]}] 62.7
+# refresh row above
+# xpref sits over xprep_b, and its well merges with those of xrp and its dummy. xnref sits over
+# xnrep_a, and the NMOS switch and its dummy over xnout.
+mos xpref [prop xprep_b cx] 62.7
 mos xrp [expr {[prop xpref cx] + [prop xpref xo] + 1.28 - 0.6 + 1.28 + [halfwidth xrp]}] 56.5
 mos xrp_dummy [expr {[prop xrp cx] + 2.84}] 56.5
-mos xrn_dummy [expr {[prop xrp_dummy cx] + 4.34}] 55.5
-mos xrn [expr {[prop xrn_dummy cx] + 2.92}] 55.5
-mos xnref 81.5 60.55
+mos xnref [prop xnrep_a cx] 60.8
+mos xrn [expr {[prop xnref cx] + [halfwidth xnref] + 0.97 + 0.38 + 1.42}] 55.5
+mos xrn_dummy [expr {[prop xrn cx] + 2.92}] 55.5
 
 # clamp row pair, lower left
 mos xch 7.0 29.0
@@ -291,26 +308,15 @@ mos xrz 98.8 16.0
 
 # output devices, drains in the upper half
 tie xpout 0
-tie xpout [last_column xpout 0]
-strap xpout 0 -4.8 -0.25 [expr {[column xpout 0]-0.15}] [expr {[column xpout [last_column xpout 0]]+0.15}]
-strap xpout 1 0.25 4.8 [expr {[column xpout 1]-0.15}] [expr {[column xnout [last_column xnout 1]]+0.15}]
-strap xnout 0 -4.8 -0.25 [expr {[column xnout 0]-0.15}] [expr {[column xnout [last_column xnout 0]]+0.15}]
-strap xnout 1 0.25 4.8 [expr {[column xnout 1]-0.15}] [expr {[column xnout 1]+0.15}]
-
-# vddo, out and vsso trunks
-set vddo_pin {2.5 12.5}
-set out_pin {53.2 57.2}
-set vsso_pin {67.0 77.0}
-rect m3 [lindex $vddo_pin 0] [expr {$out_row-4.8}] [lindex $vddo_pin 1] $top_edge
-via2 [expr {[lindex $vddo_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vddo_pin 1]-0.1}] [expr {$out_row-0.4}]
-rect m3 [lindex $out_pin 0] [expr {$out_row+0.25}] [lindex $out_pin 1] $top_edge
-via2 [expr {[lindex $out_pin 0]+0.1}] [expr {$out_row+0.4}] [expr {[lindex $out_pin 1]-0.1}] [expr {$out_row+4.65}]
-rect m3 [lindex $vsso_pin 0] [expr {$out_row-4.8}] [lindex $vsso_pin 1] $top_edge
-via2 [expr {[lindex $vsso_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vsso_pin 1]-0.1}] [expr {$out_row-0.4}]
+tie xpout [prop xpout nf]
+strap xpout 0 -4.8 -0.25 [expr {[column xpout 0]-0.15}] [expr {[column xpout [prop xpout nf]]+0.15}]
+strap xpout 1 0.25 4.8 [expr {[column xpout 1]-0.15}] [expr {[column xpout [expr {[prop xpout nf]-1}]]+0.15}]
+strap xnout 0 -4.8 -0.25 [expr {[column xnout 0]-0.15}] [expr {[column xnout [prop xnout nf]]+0.15}]
+strap xnout 1 0.25 4.8 [expr {[column xnout 1]-0.15}] [expr {[column xnout [expr {[prop xnout nf]-1}]]+0.15}]
 
 # gp and gn: stacks in the capacitor band, to both gate bars
-set gp_x [expr {[lindex $xcp_columns 1] + $xcp_cell/2.0}]
-set gn_x [expr {[lindex $xcn_columns 0] + $xcn_cell/2.0}]
+set gp_x [expr {[lindex $xcp_columns 1] + $xcp_width/2.0}]
+set gn_x [expr {[lindex $xcn_columns 1] + $xcn_width/2.0}]
 foreach {x dev} [list $gp_x xpout $gn_x xnout] {
     bar $dev t
     bar $dev b
@@ -320,50 +326,110 @@ foreach {x dev} [list $gp_x xpout $gn_x xnout] {
     stack $x $out_row 1
 }
 
-# top plates strapped across the column gap and the band
-foreach {x0 x1 c y0} [list [lindex $xcp_columns 0] [lindex $xcp_columns 1] $xcp_cell [expr {$band_bottom-$xcp_cell}] \
-                          [lindex $xcn_columns 0] [lindex $xcn_columns 1] $xcn_cell [expr {$band_bottom-$xcn_cell}]] {
-    foreach yy [list [expr {$y0 + $c/2.0}] [expr {$band_top + $c/2.0}]] {
-        hwire m6 $yy [expr {$x1-2.2}] [expr {$x1+1.6}] 1.64
-    }
+# vddo, out and vsso trunks
+# xpout's drains reach xnout over the replica halves on metal4.
+set vddo_pin {19.5 29.5}
+set out_pin {53.2 57.2}
+set vsso_pin [list [expr {$gn_x + 1.0}] [expr {[column xnout [prop xnout nf]]}]]
+set out_pad [list [expr {[column xnout 1] - 0.15}] [expr {$gn_x - 1.0}]]
+rect m3 [lindex $vddo_pin 0] [expr {$out_row-4.8}] [lindex $vddo_pin 1] $top_edge
+via2 [expr {[lindex $vddo_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vddo_pin 1]-0.1}] [expr {$out_row-0.4}]
+rect m3 [lindex $out_pin 0] [expr {$out_row+0.25}] [lindex $out_pin 1] $top_edge
+via2 [expr {[lindex $out_pin 0]+0.1}] [expr {$out_row+0.4}] [expr {[lindex $out_pin 1]-0.1}] [expr {$out_row+4.65}]
+rect m3 [lindex $out_pad 0] [expr {$out_row+0.25}] [lindex $out_pad 1] [expr {$out_row+4.8}]
+via2 [expr {[lindex $out_pad 0]+0.1}] [expr {$out_row+0.4}] [expr {[lindex $out_pad 1]-0.1}] [expr {$out_row+4.65}]
+rect m4 [lindex $out_pin 0] [expr {$out_row+0.4}] [lindex $out_pad 1] [expr {$out_row+4.65}]
+rect via3 [expr {[lindex $out_pin 0]+0.2}] [expr {$out_row+0.6}] [expr {[lindex $out_pin 1]-0.2}] [expr {$out_row+4.45}]
+rect via3 [expr {[lindex $out_pad 0]+0.2}] [expr {$out_row+0.6}] [expr {[lindex $out_pad 1]-0.2}] [expr {$out_row+4.45}]
+rect m3 [lindex $vsso_pin 0] [expr {$out_row-4.8}] [lindex $vsso_pin 1] $top_edge
+via2 [expr {[lindex $vsso_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vsso_pin 1]-0.1}] [expr {$out_row-0.4}]
+
+# top plates strapped across the column gaps and the band
+foreach {x1 yy} [list [lindex $xcp_columns 1] [expr {$band_bottom - $xcp_cell/2.0}] \
+                      [lindex $xcp_columns 1] [expr {$band_top + $xcp_cell/2.0}] \
+                      [lindex $xcn_columns 1] [expr {$band_bottom - $xcn_short_cell/2.0}] \
+                      [lindex $xcn_columns 1] [expr {$band_top + $xcn_cell/2.0}] \
+                      [lindex $xcn_columns 2] [expr {$band_bottom - $xcn_short_cell/2.0}] \
+                      [lindex $xcn_columns 2] [expr {$band_top + $xcn_cell/2.0}]] {
+    hwire m6 $yy [expr {$x1-2.2}] [expr {$x1+1.6}] 1.64
 }
 foreach x [list $gp_x $gn_x] {
     vwire m6 $x [expr {$band_bottom-2.8}] [expr {$band_top+2.8}] 1.64
 }
 
-# bottom plates on y, both arrays joined
-foreach {x0 x1 c} [list [lindex $xcp_columns 0] [lindex $xcp_columns 1] $xcp_cell [lindex $xcn_columns 0] [lindex $xcn_columns 1] $xcn_cell] {
-    set gx [expr {$x0 + $c}]
-    rect m5 $gx [expr {$band_bottom-$c}] $x1 $band_bottom
-    rect m5 $gx $band_top $x1 [expr {$band_top+$c}]
+# bottom plates on y: the gaps between cells filled, and the band crossed at both ends and
+# between the arrays
+set columns [concat $xcp_columns $xcn_columns]
+set widths [list $xcp_width $xcp_width $xcn_width $xcn_width $xcn_width]
+set bottoms [list [expr {$band_bottom-$xcp_cell}] [expr {$band_bottom-$xcp_cell}] {*}$xcn_bottom]
+for {set k 0} {$k < 4} {incr k} {
+    set gx [expr {[lindex $columns $k] + [lindex $widths $k]}]
+    set low [expr {max([lindex $bottoms $k], [lindex $bottoms [expr {$k+1}]])}]
+    rect m5 $gx $low [lindex $columns [expr {$k+1}]] $band_bottom
+    rect m5 $gx $band_top [lindex $columns [expr {$k+1}]] [expr {$band_top+$xcp_cell}]
 }
+set right_edge [expr {[lindex $xcn_columns 2] + $xcn_width}]
 rect m5 0 $band_bottom [expr {[lindex $xcp_columns 0]+1.5}] $band_top
-rect m5 [expr {[lindex $xcp_columns 1]+$xcp_cell-1.5}] $band_bottom [expr {[lindex $xcn_columns 0]+1.5}] $band_top
-rect m5 [expr {[lindex $xcp_columns 1]+$xcp_cell}] [expr {$band_bottom-$xcn_cell}] [lindex $xcn_columns 0] $band_bottom
-rect m5 [expr {[lindex $xcp_columns 1]+$xcp_cell}] $band_top [lindex $xcn_columns 0] [expr {$band_top+$xcn_cell}]
-rect m5 [expr {[lindex $xcn_columns 1]+$xcn_cell-1.5}] $band_bottom [expr {[lindex $xcn_columns 1]+$xcn_cell}] $band_top
+rect m5 [expr {[lindex $xcp_columns 1]+$xcp_width-1.5}] $band_bottom [expr {$xcn_x0+1.5}] $band_top
+rect m5 [expr {$right_edge-1.5}] $band_bottom $right_edge $band_top
 
-# PMOS replica, drains in the upper half
-tie xprep 0
-if {[last_column xprep 0] == [prop xprep nf]} { tie xprep [prop xprep nf] }
-strap xprep 0 -4.8 -0.25 [expr {[column xprep 0]-0.15}] [expr {[column xprep [last_column xprep 0]]+0.15}]
-strap xprep 1 0.25 4.8 [expr {[column xprep 1]-0.15}] [expr {[column xprep [last_column xprep 1]]+0.15}]
+# replica halves: sources and ring in the upper half, drains on mid in the lower half
+foreach dev {xprep_a xprep_b xnrep_a xnrep_b} {
+    tie $dev 0
+    tie $dev [prop $dev nf]
+    strap $dev 0 0.25 4.8 [expr {[column $dev 0]-0.15}] [expr {[column $dev [prop $dev nf]]+0.15}]
+    strap $dev 1 -4.8 -0.25 [expr {[column $dev 1]-0.15}] [expr {[column $dev [expr {[prop $dev nf]-1}]]+0.15}]
+    bar $dev t
+    bar $dev b
+}
 
-# vbp diode
+# NMOS rings joined on metal1
+foreach {left right} {xnrep_a xnout xnout xnrep_b} {
+    rect m1 [expr {[prop $left cx]+[prop $left xo]+0.5}] 45.0 [expr {[prop $right cx]-[prop $right xo]-0.5}] 47.0
+}
+
+# mid: each half down to a track under the row, which also takes the servo input
+set mid_track 38.0
+foreach dev {xprep_a xprep_b xnrep_a xnrep_b} {
+    set x [prop $dev cx]
+    via2 [expr {$x-0.2}] [expr {$out_row-4.65}] [expr {$x+0.2}] [expr {$out_row-0.4}]
+    vwire m3 $x [expr {$mid_track-0.3}] [expr {$out_row-0.25}] 0.6
+    via2_pad $x $mid_track 0.2 0.2
+}
+hwire m2 $mid_track [expr {[prop xprep_a cx]-0.3}] [expr {[prop xnrep_b cx]+0.3}] 0.4
+
+# vdd: the PMOS replica rings down to the vdd track on metal1 stubs
+set vdd_track 38.9
+foreach {dev x} [list xprep_a [expr {[prop xprep_a cx]-[prop xprep_a xo]-0.55}] \
+                      xprep_b [expr {[prop xprep_b cx]+[prop xprep_b xo]+0.55}]] {
+    rect m1 [expr {$x-0.15}] [expr {$vdd_track-0.2}] [expr {$x+0.15}] [expr {[prop $dev cy]-[prop $dev w]/2.0-0.45}]
+    via via1 m1 m2 [expr {$x-0.1}] [expr {$vdd_track-0.1}] [expr {$x+0.1}] [expr {$vdd_track+0.1}] 0.06
+}
+
+# vbp: replica gates on a track under the row, xprep_b's upper bar up to the diode
+set vbp_track 37.1
+set vbp_a [expr {[column xprep_a 0]+0.6}]
+vwire m3 $vbp_a [expr {$vbp_track-0.2}] [expr {[gate_y xprep_a b]+0.2}] 0.4
+via2_pad $vbp_a [gate_y xprep_a b]
+via2_pad $vbp_a $vbp_track 0.1 0.1 0.1
+set vbp_bus [gate_y xpref b]
+set vbp_up [expr {[column xprep_b 0]+0.6}]
+via2_pad $vbp_up [gate_y xprep_b t]
+vwire m3 $vbp_up [expr {[gate_y xprep_b t]-0.2}] [expr {$vbp_bus+0.2}] 0.4
+via2_pad $vbp_up $vbp_bus
+
+# vbp diode, its ring over xprep_b's ring
 tie xpref 0
-tie xpref [prop xpref nf]
-for {set k 1} {$k < [prop xpref nf]} {incr k 2} { diode xpref $k b }
-strap xpref 0 0.3 [expr {[prop xpref w]/2.0-0.3}] [expr {[column xpref 0]-0.15}] [expr {[column xpref [prop xpref nf]]+0.15}]
-
-# vbp along the lower gate bars, to the PMOS switch
-set vbp_bus [gate_y xprep b]
+diode xpref 1 b
 set vbp_x [expr {[column xrp 0] - 0.78}]
-hwire m2 $vbp_bus [column xprep 0] [expr {$vbp_x+0.2}] 0.29
+hwire m2 $vbp_bus [expr {$vbp_up-0.2}] [expr {$vbp_x+0.2}] 0.29
 breakout xrp 0 -0.1 0.1 [expr {$vbp_x-0.2}]
 rect m2 [expr {$vbp_x-0.2}] [expr {$vbp_bus-0.145}] [expr {$vbp_x+0.2}] [expr {[prop xrp cy]+0.1}]
+set bridge_x [expr {[prop xpref cx]-[prop xpref xo]-0.6}]
+rect m1 [expr {$bridge_x-0.2}] [expr {[prop xprep_b cy]+[prop xprep_b w]/2.0+0.57}] [expr {$bridge_x+0.2}] [expr {[prop xpref cy]-[prop xpref w]/2.0-0.55}]
 
 # PMOS refresh switch and dummy on gp
-# gp leaves the end of the upper xpout bar and runs below the upper row, clear of the gn bar.
+# gp leaves the end of the upper xpout bar and runs below the refresh row, over xprep_b.
 set gp_track 53.2
 set gp_drop [expr {[prop xrp cx] + 1.42}]
 breakout xrp 1 -0.1 0.1 [column xrp_dummy 0]
@@ -375,16 +441,16 @@ hwire m2 $gp_track [expr {$gp_end-0.2}] [expr {$gp_drop+0.2}] 0.4
 rect m2 [expr {$gp_drop-0.2}] [expr {$gp_track-0.2}] [expr {$gp_drop+0.2}] [expr {[prop xrp cy]+0.1}]
 
 # NMOS refresh switch and dummy on gn
-set gn_drop [expr {[prop xrn_dummy cx] + 1.46}]
-breakout xrn_dummy 1 -0.1 0.1 [column xrn 0]
-breakout xrn 0 -0.1 0.1 [column xrn_dummy 1]
+set gn_drop [expr {[prop xrn cx] + 1.46}]
+breakout xrn 1 -0.1 0.1 [column xrn_dummy 0]
+breakout xrn_dummy 0 -0.1 0.1 [column xrn 1]
 short xrn_dummy
 rect m2 [expr {$gn_drop-0.2}] [expr {[gate_y xnout t]-0.145}] [expr {$gn_drop+0.2}] [expr {[prop xrn cy]+0.1}]
 
 # rf and rfb lines
-# The NMOS pair sits under the vsso trunk, so its gates reach the lines on metal2 alone.
-set rfb_line 59.5
-set rf_line 60.3
+# rfb runs above rf, so that each NMOS gate reaches its line on metal2 without crossing the other.
+set rf_line 59.5
+set rfb_line 60.3
 foreach {dev line} {xrp rfb xrp_dummy rf} {
     set x [prop $dev cx]
     set yl [set ${line}_line]
@@ -392,7 +458,7 @@ foreach {dev line} {xrp rfb xrp_dummy rf} {
     vwire m3 $x [expr {[gate_y $dev t]-0.15}] [expr {$yl+0.15}] 0.4
     via2_pad $x $yl
 }
-foreach {dev line} {xrn_dummy rfb xrn rf} {
+foreach {dev line} {xrn rf xrn_dummy rfb} {
     vwire m2 [prop $dev cx] [expr {[gate_y $dev t]-0.145}] [expr {[set ${line}_line]+0.1}] 0.29
 }
 hwire m2 $rfb_line [expr {[prop xrp cx]-0.2}] [expr {[prop xrn_dummy cx]+0.2}] 0.2
@@ -402,55 +468,44 @@ set rf_pin [list [expr {[prop xrp_dummy cx]-1.0}] [expr {[prop xrp_dummy cx]+1.0
 vwire m3 [prop xrp cx] $rfb_line $top_edge 0.4
 vwire m3 [prop xrp_dummy cx] $rf_line $top_edge 0.4
 
-# NMOS replica, drains in the upper half
-tie xnrep 0
-if {[last_column xnrep 0] == [prop xnrep nf]} { tie xnrep [prop xnrep nf] }
-strap xnrep 0 -4.8 -0.25 [expr {[column xnrep 0]-0.15}] [expr {[column xnrep [last_column xnrep 0]]+0.15}]
-strap xnrep 1 0.25 4.8 [expr {[column xnrep 1]-0.15}] [expr {[column xnrep [last_column xnrep 1]]+0.15}]
-
-# vbn diode, replica gate and NMOS switch
+# vbn diode, NMOS switch and replica gates
+# xnrep_a's upper bar feeds the diode and the switch; both lower bars reach the track below the
+# row, and xnrep_b joins it there.
 tie xnref 0
 tie xnref [prop xnref nf]
 diode xnref 1 b
-breakout xrn 1 -0.1 0.1 79.5
-rect m2 79.1 [expr {[gate_y xnref b]-0.145}] 79.5 [expr {[prop xrn cy]+0.1}]
-hwire m2 [gate_y xnref b] 79.1 [column xnref 0] 0.29
-rect m2 80.9 [expr {[gate_y xnrep t]-0.145}] 81.3 [expr {[gate_y xnref b]+0.145}]
 bar xnref t
 bar xnref b
-bar xnrep t
-bar xnrep b
+set vbn_line [gate_y xnref b]
+set vbn_x [expr {[column xrn 0] - 0.7}]
+breakout xrn 0 -0.1 0.1 [expr {$vbn_x-0.2}]
+rect m2 [expr {$vbn_x-0.2}] [expr {$vbn_line-0.145}] [expr {$vbn_x+0.2}] [expr {[prop xrn cy]+0.1}]
+hwire m2 $vbn_line [column xnref 0] [expr {$vbn_x+0.2}] 0.29
+rect m2 [expr {[column xnrep_a 0]-0.2}] [expr {[gate_y xnrep_a t]-0.145}] [expr {[column xnrep_a 0]+0.2}] [expr {$vbn_line+0.145}]
 via2_pad [prop xnref cx] [gate_y xnref t]
-set vbn_pin {80.5 82.5}
+set vbn_pin [list [expr {[prop xnref cx]-1.0}] [expr {[prop xnref cx]+1.0}]]
 vwire m3 [prop xnref cx] [expr {[gate_y xnref t]-0.15}] $top_edge 0.4
+set vbn_under 36.2
+set vbn_b [expr {[column xnrep_b [prop xnrep_b nf]] + 0.5}]
+hwire m2 [gate_y xnrep_b b] [column xnrep_b 0] [expr {$vbn_b+0.2}] 0.29
+via2_pad $vbn_b [gate_y xnrep_b b]
+vwire m3 $vbn_b [expr {$vbn_under-0.2}] [expr {[gate_y xnrep_b b]+0.2}] 0.4
+via2_pad $vbn_b $vbn_under 0.1 0.1 0.1
 
-# mid: replica drains, joined over the top
-set mid_line 72.5
-set mid_x1 [expr {[column xprep [last_column xprep 1]] - 1.5}]
-set mid_x2 [expr {[column xnrep [last_column xnrep 1]] - 0.2}]
-vwire m3 $mid_x1 [expr {[prop xprep cy]+0.3}] [expr {$mid_line+0.3}] 0.6
-via2 [expr {$mid_x1-0.2}] [expr {[prop xprep cy]+0.4}] [expr {$mid_x1+0.2}] [expr {[prop xprep cy]+4.65}]
-via2_pad $mid_x1 $mid_line 0.2 0.2
-hwire m2 $mid_line [expr {$mid_x1-0.3}] [expr {$mid_x2+0.3}] 0.6
-via2_pad $mid_x2 $mid_line 0.2 0.2
-vwire m3 $mid_x2 [expr {$mid_line+0.3}] [expr {$out_row+0.3}] 0.6
-via2 [expr {$mid_x2-0.2}] [expr {$out_row+0.4}] [expr {$mid_x2+0.2}] [expr {$out_row+4.65}]
-
-# upper-row guard rings joined on metal1
-rect m1 [expr {[prop xprep cx]+[prop xprep xo]+0.5}] 56.0 [expr {[prop xpref cx]-[prop xpref xo]-0.5}] 66.0
+# refresh-row rings joined on metal1, the NMOS ones down to xnrep_a's ring
 rect m1 [expr {[prop xpref cx]+[prop xpref xo]+0.5}] 56.9 [expr {[prop xrp cx]-[prop xrp xo]-0.5}] 57.4
 rect m1 [expr {[prop xrp cx]+[prop xrp xo]+0.5}] 55.6 [expr {[prop xrp_dummy cx]-[prop xrp_dummy xo]-0.5}] 56.0
-rect m1 [expr {[prop xrn_dummy cx]+[prop xrn_dummy xo]+0.5}] 56.0 [expr {[prop xrn cx]-[prop xrn xo]-0.5}] 56.3
-rect m1 [expr {[prop xrn_dummy cx]-0.9}] [expr {[prop xnout cy]+5.6}] [expr {[prop xrn_dummy cx]-0.5}] [expr {[prop xrn_dummy cy]-[prop xrn_dummy w]/2.0-0.55}]
-rect m1 [expr {[prop xnout cx]+[prop xnout xo]+0.5}] 45.0 [expr {[prop xnrep cx]-[prop xnrep xo]-0.5}] 47.0
-rect m1 82.0 [expr {[prop xnrep cy]+5.6}] 82.8 [expr {[prop xnref cy]-[prop xnref w]/2.0-0.55}]
+rect m1 [expr {[prop xnref cx]+[prop xnref xo]+0.5}] 55.2 [expr {[prop xrn cx]-[prop xrn xo]-0.5}] 55.6
+rect m1 [expr {[prop xrn cx]+[prop xrn xo]+0.5}] 55.2 [expr {[prop xrn_dummy cx]-[prop xrn_dummy xo]-0.5}] 55.6
+set bridge_x [expr {[prop xnref cx]+0.6}]
+rect m1 [expr {$bridge_x-0.2}] [expr {[prop xnrep_a cy]+[prop xnrep_a w]/2.0+0.6}] [expr {$bridge_x+0.2}] [expr {[prop xnref cy]-[prop xnref w]/2.0-0.55}]
 
 # y: clamp sources, xch well, bottom plates
 set y_column 2.0
 tie xch 0
 tie xch [prop xch nf]
 strap xch 0 [expr {-[prop xch w]/2.0+0.2}] -0.25 [expr {$y_column-0.4}] [expr {[column xch [prop xch nf]]+0.15}]
-strap xcl 0 -4.8 -0.25 [expr {$y_column-0.4}] [expr {[column xcl 2]+0.15}]
+strap xcl 0 -4.8 -0.25 [expr {$y_column-0.4}] [expr {[column xcl 0]+0.15}]
 vwire m3 $y_column 0 [expr {[prop xch cy]-2.0}] 0.6
 via2_pad $y_column [expr {[prop xch cy]-3.5}] 0.2 0.2 0.06
 via2_pad $y_column [expr {[prop xcl cy]-2.5}] 0.2 0.2 0.06
@@ -510,7 +565,6 @@ breakout xfs 0 -0.1 0.1 33.4
 rect m2 33.4 [expr {[prop xfl cy]-1.0}] 33.8 [expr {[prop xfs cy]+0.1}]
 
 # vdd: track under the output row, trunk to the top
-set vdd_track 38.9
 set vdd_pin {14.1 16.1}
 set vdd_drop 10.2
 column_via xcl 1 [expr {[prop xga cy]-[prop xcl cy]-0.1}] [expr {[prop xga cy]-[prop xcl cy]+0.1}]
@@ -524,20 +578,13 @@ tie xgs 1
 rect m1 [expr {[prop xfs cx]+[prop xfs xo]+0.5}] 32.0 [expr {[prop xgs cx]-[prop xgs xo]-0.5}] 32.4
 rect m1 34.8 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.55}] 35.4 [expr {[prop xfs cy]+[prop xfs w]/2.0+1.2}]
 via via1 m1 m2 34.9 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.8}] 35.3 [expr {[prop xfs cy]+[prop xfs w]/2.0+1.0}] 0.06
-rect m2 34.84 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.74}] 35.36 $vdd_track
-hwire m2 $vdd_track [expr {$vdd_drop-0.2}] 81.8 0.4
+via via2 m2 m3 34.9 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.8}] 35.3 [expr {[prop xfs cy]+[prop xfs w]/2.0+1.0}] 0.06
+vwire m3 35.1 [expr {[prop xfs cy]+[prop xfs w]/2.0+0.74}] [expr {$vdd_track+0.2}] 0.4
+via2_pad 35.1 $vdd_track 0.1 0.1 0.1
+hwire m2 $vdd_track 1.5 81.8 0.4
 vwire m3 [expr {[lindex $vdd_pin 0]+0.5}] $vdd_track $top_edge 1.0
 rect m3 [lindex $vdd_pin 0] [expr {$out_row+6.5}] [lindex $vdd_pin 1] $top_edge
 via2_pad [expr {[lindex $vdd_pin 0]+0.5}] $vdd_track 0.3 0.1 0.1
-
-# vdd trunk to the upper-row rings
-# The via sits on a metal1 stub above the xprep ring, because a via1 on the ring itself would
-# bring its metal2 too close to the gate bar.
-set top_ring [expr {[prop xprep cy] + [prop xprep w]/2.0 + 0.51}]
-set vdd_x [expr {[lindex $vdd_pin 0]+0.5}]
-rect m1 [expr {$vdd_x-0.3}] $top_ring [expr {$vdd_x+0.3}] [expr {$top_ring+1.7}]
-via via1 m1 m2 [expr {$vdd_x-0.2}] [expr {$top_ring+1.1}] [expr {$vdd_x+0.2}] [expr {$top_ring+1.5}] 0.06
-via via2 m2 m3 [expr {$vdd_x-0.2}] [expr {$top_ring+1.1}] [expr {$vdd_x+0.2}] [expr {$top_ring+1.5}] 0.06
 
 # r
 set r_column 11.5
@@ -550,10 +597,13 @@ via2_pad 17.0 [gate_y xfl b]
 
 # vbn down to the bias sink and the clamp sink
 set vbn_track 20.0
-set vbn_drop 84.0
-via2_pad $vbn_drop [gate_y xnrep b] 0.2
-vwire m3 $vbn_drop [expr {$vbn_track-0.2}] [expr {[gate_y xnrep b]+0.2}] 0.4
+set vbn_drop [expr {[column xnrep_a [prop xnrep_a nf]] + 0.7}]
+hwire m2 [gate_y xnrep_a b] [column xnrep_a 0] [expr {$vbn_drop+0.2}] 0.29
+via2_pad $vbn_drop [gate_y xnrep_a b] 0.2
+vwire m3 $vbn_drop [expr {$vbn_track-0.2}] [expr {[gate_y xnrep_a b]+0.2}] 0.4
 via2_pad $vbn_drop $vbn_track 0.1 0.1 0.1
+via2_pad $vbn_drop $vbn_under 0.1 0.1 0.1
+hwire m2 $vbn_under [expr {$vbn_drop-0.2}] [expr {$vbn_b+0.2}] 0.4
 hwire m2 $vbn_track 16.3 [expr {[prop xnb cx]+0.2}] 0.4
 rect m2 [expr {[prop xnb cx]-0.2}] [gate_y xnb t] [expr {[prop xnb cx]+0.2}] $vbn_track
 via2_pad 16.5 $vbn_track 0.1 0.1 0.1
@@ -601,22 +651,15 @@ via2_pad $vcom_column [gate_y xsa b]
 vwire m3 $vcom_column 0 [gate_y xsa b] 0.4
 
 # mid to the servo input
-set mid_track 38.0
-via2_pad $mid_x2 $mid_track 0.2 0.2
-vwire m3 $mid_x2 [expr {$mid_track-0.3}] [expr {$out_row+0.5}] 0.6
-hwire m2 $mid_track [expr {[prop xsb cx]-0.2}] [expr {$mid_x2+0.3}] 0.4
 rect m2 [expr {[prop xsb cx]-0.2}] [gate_y xsb t] [expr {[prop xsb cx]+0.2}] $mid_track
 
 # vbp to the sink
-set vbp_drop1 40.0
 set vbp_drop2 70.5
 set vbp_line 12.0
-vwire m3 $vbp_drop1 $mid_track $vbp_bus 0.4
-via2_pad $vbp_drop1 $vbp_bus
-via2_pad $vbp_drop1 $mid_track 0.1 0.1 0.1
-hwire m2 $mid_track [expr {$vbp_drop1-0.2}] [expr {$vbp_drop2+0.2}] 0.4
-via2_pad $vbp_drop2 $mid_track 0.1 0.1 0.1
-vwire m3 $vbp_drop2 $vbp_line $mid_track 0.4
+hwire m2 $vbp_track [expr {$vbp_a-0.2}] [expr {$vbp_drop2+0.2}] 0.4
+via2_pad $vbp_drop2 $vbp_track 0.1 0.1 0.1
+via2_pad $vbp_drop2 [gate_y xprep_b b]
+vwire m3 $vbp_drop2 $vbp_line [expr {[gate_y xprep_b b]+0.2}] 0.4
 via2_pad $vbp_drop2 $vbp_line 0.1 0.1 0.1
 breakout xsink 0 -0.1 0.1 81.6
 rect m2 81.4 $vbp_line 81.8 [expr {[prop xsink cy]+0.1}]
@@ -644,15 +687,21 @@ via2_pad 81.6 $vdd_track 0.1 0.1 0.1
 
 # servo NMOS rings, vss trunk on the right
 set vss_trunk {90.8 91.8}
+set vss_top 39.5
 rect m1 [expr {[prop xla cx]+[prop xla xo]+0.5}] 15.8 [expr {[prop xlb cx]-[prop xlb xo]-0.5}] 16.2
 rect m1 [expr {[prop xlb cx]+[prop xlb xo]+0.5}] 16.0 [expr {[prop xsink cx]-[prop xsink xo]-0.5}] 16.4
 rect m1 [expr {[prop xsink cx]+[prop xsink xo]+0.5}] 16.5 [expr {[prop xnb cx]-[prop xnb xo]-0.5}] 16.9
 rect m1 [expr {[prop xnb cx]+[prop xnb xo]+0.5}] 15.4 91.2 16.6
 via via1 m1 m2 90.9 15.6 91.1 16.4 0.06
 via via2 m2 m3 90.9 15.6 91.1 16.4 0.06
-rect m2 [expr {[column xnrep 0]-0.15}] [expr {$out_row-4.8}] [expr {max([lindex $vss_trunk 1], [column xnrep [prop xnrep nf]]+0.15)}] [expr {$out_row-0.25}]
-via2 [expr {[lindex $vss_trunk 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vss_trunk 1]-0.1}] [expr {$out_row-0.4}]
-rect m3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] [expr {$out_row-0.4}]
+rect m3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] [expr {$vss_top+0.3}]
+
+# vss to the output row's NMOS rings, from a metal1 stub under xnout's ring corner
+set vss_stub [expr {[column xnout 0]-0.55}]
+rect m1 [expr {$vss_stub-0.15}] [expr {$vss_top-0.2}] [expr {$vss_stub+0.15}] [expr {[prop xnout cy]-[prop xnout w]/2.0-0.45}]
+via via1 m1 m2 [expr {$vss_stub-0.1}] [expr {$vss_top-0.1}] [expr {$vss_stub+0.1}] [expr {$vss_top+0.1}] 0.06
+hwire m2 $vss_top [expr {$vss_stub-0.2}] [lindex $vss_trunk 1] 0.4
+via2_pad [expr {[lindex $vss_trunk 0]+0.5}] $vss_top 0.1 0.1 0.06
 rect m3 87.8 0 [lindex $vss_trunk 1] 2.0
 
 # vss along the bottom, with the capacitor bottoms
