@@ -17,8 +17,8 @@ but its length and width offsets with a fixed 3 nm sigma per instance, so only t
 averages the length offset over the fingers. The difference between the two sigmas is that term.
 
 Outside CI: `make refresh-mc` runs 300 fixed-seed samples at each corner of the specification
-with the kit's mismatch libraries, one ngspice process per corner and view, and prints
-refresh_mc.CORNER.VIEW.sigma_ua, .three_sigma_ua and .max_ua.
+with the kit's mismatch libraries, one ngspice process per corner and view, two at a time, and
+prints refresh_mc.CORNER.VIEW.sigma_ua, .three_sigma_ua and .max_ua.
 """
 
 import os
@@ -44,6 +44,7 @@ PATH_DEVICES = ("xnout", "xpout", "xnrep", "xprep", "xnref", "xpref", "xsink",
                 "xtail", "xsa", "xsb", "xla", "xlb", "xpb", "xnb")
 REFRESH_NETS = {"gn": "vbn", "gp": "vbp", "vsso": "0", "vss": "0", "vddo": "vdd"}
 VIEWS = ("lumped", "split")
+WORKERS = 2
 
 
 def subckt_lines(text, name):
@@ -163,7 +164,7 @@ def main():
     corners = limits["corner"]
     path = refresh_path((ROOT / "circuits/a2.sp").read_text())
     jobs = [(corner, view) for corner in corners for view in VIEWS]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job, path, samples), jobs))
     for (corner, view), figures in zip(jobs, results):
         for key, value in figures.items():

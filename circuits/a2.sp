@@ -3,8 +3,8 @@
 .subckt a2 y out r vcom rf rfb vbn vdd vss vddo vsso
 
 * output devices
-xnout out gn vsso vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ 45 uA in moderate inversion, 2.6 mA peak sink within the clamped swing at tt
-xpout out gp vddo vddo sg13_hv_pmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u  $ 45 uA at 0.75 uA per 10 um, 2.3 mA peak source within the clamped swing at tt
+xnout out gn vsso vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u  $ 48 uA in moderate inversion, 2.6 mA peak sink within the clamped swing at tt
+xpout out gp vddo vddo sg13_hv_pmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u  $ 48 uA at 0.8 uA per 10 um, 2.3 mA peak source within the clamped swing at tt
 
 * level-shift caps, top plate on the held gate node
 * Units, since the kit's MIM cell stops at 30 um a side. Each gate node is kicked by its own
@@ -34,7 +34,7 @@ xrp_dummy gp rf gp vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 * at each end of its output device's row, so that a linear gradient cancels.
 xnrep mid vbn vss vss sg13_hv_nmos w=40u l=0.6u ng=4 as=13.6p ad=7.6p ps=82.72u pd=41.52u  $ 10 um fingers as in the output NMOS
 xprep mid vbp vdd vdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28.8p ad=22.8p ps=165.76u pd=124.56u  $ 10 um fingers as in the output PMOS
-xnref vbn vbn vss vss sg13_hv_nmos w=29u l=0.6u ng=2 as=9.86p ad=5.51p ps=59.36u pd=29.76u  $ sets VBN at 5 uA so that the output runs at 45 uA with its drain at vcom
+xnref vbn vbn vss vss sg13_hv_nmos w=27.5u l=0.6u ng=2 as=9.35p ad=5.225p ps=56.36u pd=28.26u  $ sets VBN at 5 uA so that the output runs at 48 uA with its drain at vcom
 xpref vbp vbp vdd vdd sg13_hv_pmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ diode for VBP, fed by the servo, 1.2 uA
 xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode
 * servo loop capacitor with a lead zero

@@ -21,7 +21,7 @@ set size {
     xrn       {nmos 1    0.6 1}
     xrn_dummy {nmos 0.5  0.6 1}
     xpref     {pmos 14   0.5 1}
-    xnref     {nmos 14.5 0.6 2}
+    xnref     {nmos 13.75 0.6 2}
     xsink     {nmos 4    2   1}
     xtail     {pmos 2    2   1}
     xsa       {pmos 8    1   1}
@@ -327,20 +327,22 @@ foreach {x dev} [list $gp_x xpout $gn_x xnout] {
 }
 
 # vddo, out and vsso trunks
-# xpout's drains reach xnout over the replica halves on metal4.
+# xpout's drains reach xnout over the replica halves on metal4, kept in the band between the
+# capacitor rows: under the bottom plates it put 14 fF from OUT onto Y.
+set out_link [list [expr {$band_bottom+0.55}] [expr {$band_top-0.55}]]
 set vddo_pin {19.5 29.5}
 set out_pin {53.2 57.2}
 set vsso_pin [list [expr {$gn_x + 1.0}] [expr {[column xnout [prop xnout nf]]}]]
 set out_pad [list [expr {[column xnout 1] - 0.15}] [expr {$gn_x - 1.0}]]
 rect m3 [lindex $vddo_pin 0] [expr {$out_row-4.8}] [lindex $vddo_pin 1] $top_edge
 via2 [expr {[lindex $vddo_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vddo_pin 1]-0.1}] [expr {$out_row-0.4}]
-rect m3 [lindex $out_pin 0] [expr {$out_row+0.25}] [lindex $out_pin 1] $top_edge
+rect m3 [lindex $out_pin 0] [lindex $out_link 0] [lindex $out_pin 1] $top_edge
 via2 [expr {[lindex $out_pin 0]+0.1}] [expr {$out_row+0.4}] [expr {[lindex $out_pin 1]-0.1}] [expr {$out_row+4.65}]
-rect m3 [lindex $out_pad 0] [expr {$out_row+0.25}] [lindex $out_pad 1] [expr {$out_row+4.8}]
+rect m3 [lindex $out_pad 0] [lindex $out_link 0] [lindex $out_pad 1] [expr {$out_row+4.8}]
 via2 [expr {[lindex $out_pad 0]+0.1}] [expr {$out_row+0.4}] [expr {[lindex $out_pad 1]-0.1}] [expr {$out_row+4.65}]
-rect m4 [lindex $out_pin 0] [expr {$out_row+0.4}] [lindex $out_pad 1] [expr {$out_row+4.65}]
-rect via3 [expr {[lindex $out_pin 0]+0.2}] [expr {$out_row+0.6}] [expr {[lindex $out_pin 1]-0.2}] [expr {$out_row+4.45}]
-rect via3 [expr {[lindex $out_pad 0]+0.2}] [expr {$out_row+0.6}] [expr {[lindex $out_pad 1]-0.2}] [expr {$out_row+4.45}]
+rect m4 [lindex $out_pin 0] [lindex $out_link 0] [lindex $out_pad 1] [lindex $out_link 1]
+rect via3 [expr {[lindex $out_pin 0]+0.2}] [expr {[lindex $out_link 0]+0.2}] [expr {[lindex $out_pin 1]-0.2}] [expr {[lindex $out_link 1]-0.2}]
+rect via3 [expr {[lindex $out_pad 0]+0.2}] [expr {[lindex $out_link 0]+0.2}] [expr {[lindex $out_pad 1]-0.2}] [expr {[lindex $out_link 1]-0.2}]
 rect m3 [lindex $vsso_pin 0] [expr {$out_row-4.8}] [lindex $vsso_pin 1] $top_edge
 via2 [expr {[lindex $vsso_pin 0]+0.1}] [expr {$out_row-4.65}] [expr {[lindex $vsso_pin 1]-0.1}] [expr {$out_row-0.4}]
 
