@@ -8,6 +8,8 @@ delete
 box 0 0 0 0
 snap internal
 
+source [file join [file dirname [info script]] common.tcl]
+
 # device sizes: type, width per finger, length, fingers
 set size {
     xpout     {pmos 10   0.5 60}
@@ -46,13 +48,6 @@ set mim_side {xcp {27 26} xcn {26 26} xcn_short {26 16.25} xcs 25 xgc 15 xlc 15}
 
 # drawing helpers
 
-proc fmt {v} { return [format %.3f $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
-
 proc patch {layer x y hw hh} {
     rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]
 }
@@ -64,14 +59,6 @@ proc via {cut lower upper x1 y1 x2 y2 {grow 0.06}} {
     rect $cut $x1 $y1 $x2 $y2
 }
 proc via2 {x1 y1 x2 y2} { via via2 m2 m3 $x1 $y1 $x2 $y2 }
-
-# wires centred on a line
-proc hwire {layer y x1 x2 w} {
-    rect $layer [expr {min($x1,$x2)}] [expr {$y-$w/2.0}] [expr {max($x1,$x2)}] [expr {$y+$w/2.0}]
-}
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x-$w/2.0}] [expr {min($y1,$y2)}] [expr {$x+$w/2.0}] [expr {max($y1,$y2)}]
-}
 
 # MOS by the centre of its core, with a guard ring
 # The offsets used below (finger pitch l + 0.38, gate contact 0.22 beyond the
@@ -93,8 +80,8 @@ proc mos {name cx cy} {
     magic::gencell sg13g2::sg13_hv_$kind $name {*}$p
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move e [fmt [expr {$cx - ($x1+$x2)/2.0}]]um
-    move n [fmt [expr {$cy - ($y1+$y2)/2.0}]]um
+    move e [um [expr {$cx - ($x1+$x2)/2.0}]]
+    move n [um [expr {$cy - ($y1+$y2)/2.0}]]
     select clear
     set pitch [expr {$l + 0.38}]
     dict set geometry $name [dict create kind $kind w $w l $l nf $nf cx $cx cy $cy \
@@ -220,8 +207,8 @@ proc mim {name side x y} {
     magic::gencell sg13g2::cap_cmim $name {*}$p
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move e [fmt [expr {$x - $x1}]]um
-    move n [fmt [expr {$y - $y1}]]um
+    move e [um [expr {$x - $x1}]]
+    move n [um [expr {$y - $y1}]]
     select clear
 }
 
@@ -241,8 +228,8 @@ proc resistors {name fingers x y} {
     magic::gencell sg13g2::rppd $name {*}$p
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move e [fmt [expr {$x - $x1}]]um
-    move n [fmt [expr {$y - $y1}]]um
+    move e [um [expr {$x - $x1}]]
+    move n [um [expr {$y - $y1}]]
     select clear
     dict set geometry $name [dict create x $x y $y]
 }
@@ -871,10 +858,10 @@ foreach name [dict keys $pin] {
 select top cell
 lassign [box values] llx lly urx ury
 set f [open build/layout/a2.pins w]
-puts $f "bbox [fmt $llx] [fmt $lly] [fmt $urx] [fmt $ury]"
+puts $f "bbox [format %.3f $llx] [format %.3f $lly] [format %.3f $urx] [format %.3f $ury]"
 foreach name [dict keys $pin] {
     lassign [dict get $pin $name] x1 y1 x2 y2
-    puts $f "$name [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]"
+    puts $f "$name [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]"
 }
 close $f
 
