@@ -41,7 +41,9 @@ VBN_CURRENT = 5e-6           # the bias block's output into A2's VBN diode
 S1_RESISTANCE = 40.0         # S1 at ss_cold (doc/design_notes.rst, S1 resistance)
 # A2's devices on the refresh path; the output gates sit on the replica biases during the refresh
 PATH_DEVICES = ("xnout", "xpout", "xnrep", "xprep", "xnref", "xpref", "xsink",
-                "xtail", "xsa", "xsb", "xla", "xlb", "xpb", "xnb")
+                "xtail", "xsa", "xsb", "xla", "xlb", "xpb", "xnb", "xboost")
+# the servo pair's rppd source resistors, which set its offset with the mirror
+SOURCE_RESISTORS = re.compile(r"xrs[ab]\d+")
 REFRESH_NETS = {"gn": "vbn", "gp": "vbp", "vsso": "0", "vss": "0", "vddo": "vdd"}
 VIEWS = ("lumped", "split")
 WORKERS = 2
@@ -86,20 +88,28 @@ def micro(text):
 
 
 def refresh_path(a2_text):
-    """The path devices of A2 with the refresh nets substituted, in PATH_DEVICES order."""
-    devices = {}
+    """The path devices of A2 with the refresh nets substituted, in PATH_DEVICES order, then the
+    servo's source resistors in netlist order."""
+    devices, resistors = {}, []
     for line in subckt_lines(a2_text, "a2"):
         name, nets, model, params = parse_device(line)
+        nets = [REFRESH_NETS.get(net, net) for net in nets]
         if name in PATH_DEVICES:
-            devices[name] = ([REFRESH_NETS.get(net, net) for net in nets], model, params)
+            devices[name] = (nets, model, params)
+        elif SOURCE_RESISTORS.fullmatch(name):
+            resistors.append((name, nets, model, params))
     missing = [name for name in PATH_DEVICES if name not in devices]
     if missing:
         raise ValueError(f"a2 lacks {', '.join(missing)}")
-    return [(name, *devices[name]) for name in PATH_DEVICES]
+    if not resistors:
+        raise ValueError("a2 has no source resistors on its servo pair")
+    return [(name, *devices[name]) for name in PATH_DEVICES] + resistors
 
 
 def instances(name, nets, model, params, view):
     """Instance lines of one device; diffusion areas are left to the kit's own formulas."""
+    if model == "rppd":
+        return [f"{name} {' '.join(nets)} rppd w={micro(params['w']):g}u l={micro(params['l']):g}u"]
     width, length, fingers = micro(params["w"]), micro(params["l"]), int(params["ng"])
     if view == "lumped" or fingers == 1:
         return [f"{name} {' '.join(nets)} {model} w={width:g}u l={length:g}u ng={fingers}"]
@@ -111,6 +121,7 @@ def deck(path, corner, view, samples, seed):
     """ngspice deck that prints one 'imbalance = A' line a sample."""
     lines = [f"* A2 refresh imbalance, {view} view, {corner['name']}",
              f".lib cornerMOShv.lib mos_{corner['process']}_mismatch",
+             f".lib cornerRES.lib res_{corner.get('res', 'typ')}_mismatch",
              f".temp {corner['temp']}",
              f"vdd vdd 0 {corner['vdd']}",
              f"vcom vcom 0 {VCOM}",

@@ -21,11 +21,13 @@ REST_WINDOW = 20e-9
 SUPPLY_TOLERANCE = (0.01, 0.1e-6)
 
 # A2 takes current in at these nets of its own subcircuit: the two positive supplies, vbn, where
-# the bias block feeds its reference, and y, where the clamps take A1's output current.
-ENTRY_NETS = ("vdd", "vddo", "vbn", "y")
+# the bias block feeds its reference, y, where the clamps take A1's output current, and vcom,
+# from which the start-up PMOS charges the servo node.
+ENTRY_NETS = ("vdd", "vddo", "vbn", "y", "vcom")
 
 # Every MOS of A2 with its drain or source on an entry net, by the branch it feeds. The other
 # devices return those currents (xnout, xnrep, xsink, xgk, ...), so they are not counted again.
+# The servo's rppd chains sit between its own nodes and carry no supply current of their own.
 PARTS = {
     "xpout": "output",
     "xrn": "output",
@@ -33,6 +35,7 @@ PARTS = {
     "xnref": "replica",
     "xpref": "replica",
     "xtail": "servo",
+    "xboost": "servo",
     "xch": "clamp",
     "xcl": "clamp",
     "xga": "clamp",
@@ -41,6 +44,7 @@ PARTS = {
     "xpb": "bias",
 }
 PART_NAMES = ("output", "replica", "servo", "clamp", "bias")
+RESISTORS = ("rppd",)
 
 
 class Device:
@@ -132,6 +136,7 @@ def finger_probes(netlist_text, a2_text, amplifier_text):
     if any(name.lower() == instance and model == "a2" for name, _, model, _ in netlist):
         return {device.name: [probe(f"{AMPLIFIER}.{instance}.{device.name}", device.model)] for device in entries}
 
+    entry = {rename[net] for net in ENTRY_NETS}
     a2_nets = own | {net for device in devices for net in device.nets if net.startswith(f"{instance}_")}
     lengths = {name: micrometres(params["l"]) for name, _, model, params in instances(a2_text, "a2") if model in MOS}
     schematic = {}
@@ -144,7 +149,17 @@ def finger_probes(netlist_text, a2_text, amplifier_text):
     fingers = {device.name: [] for device in schematic.values()}
     widths = dict.fromkeys(fingers, 0.0)
     for name, nets, model, params in netlist:
-        if model not in MOS or not set(nets[:3]) & a2_nets:
+        if name[:1].upper() == "C" or model == "cap_cmim":
+            continue
+        if model in RESISTORS:
+            if set(nets[:2]) & entry and set(nets[:2]) & a2_nets:
+                raise ValueError(f"{name} ({model} on {' '.join(nets)}) takes current from an entry net")
+            continue
+        if model not in MOS:
+            if set(nets) & a2_nets:
+                raise ValueError(f"{name} ({model} on {' '.join(nets)}) is no device of a2 that the bench knows")
+            continue
+        if not set(nets[:3]) & a2_nets:
             continue
         if len(nets) != 4:
             raise ValueError(f"{name} has {len(nets)} terminals")

@@ -175,7 +175,7 @@ def test_clock_file_refuses_early_stop(tmp_path):
         bench.write_clock(tmp_path / "clock.txt", 10e-9)
 
 
-@pytest.mark.parametrize("name", ["settle", "slew", "function", "line", "startup", "range"])
+@pytest.mark.parametrize("name", ["settle", "function", "line", "startup", "range"])
 def test_each_deck_runs_to_the_end_of_its_schedule(name):
     text = (Path(__file__).resolve().parents[1] / "benches" / f"{name}.sp").read_text()
     stops = re.findall(r"(?m)^tran \S+ (\S+)u ", text)

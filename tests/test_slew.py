@@ -16,13 +16,22 @@ LINE = bench.SCHEDULES["slew"]()[0]
 
 def extracted(a2_text=A2, drop=None, extra=()):
     """A flat amplifier as Magic writes it: A2's devices split into 10 um fingers, renumbered, every
-    other finger with drain and source swapped, and one device of A1 that must be left alone."""
+    other finger with drain and source swapped, the nets inside the rppd chains unnamed, a wiring
+    capacitor, and one device of A1 that must be left alone."""
     instance, _, devices, _ = slew.a2_devices(a2_text, AMPLIFIER)
     lengths = {name: params["l"] for name, _, _, params in slew.instances(a2_text, "a2")}
+    other = {net for device in devices if device.model != "rppd" for net in device.nets}
+    unnamed = {net: f"net_{k}" for k, net in enumerate(sorted({net for device in devices for net in device.nets
+                                                                 if device.model == "rppd"} - other))}
     lines, index = [], 0
     for device in devices:
         if device.model == "cap_cmim":
             lines.append(f"X{index} {device.nets[0]} {device.nets[1]} cap_cmim l=26u w=26u")
+            index += 1
+            continue
+        if device.model == "rppd":
+            ends = " ".join(unnamed.get(net, net) for net in device.nets)
+            lines.append(f"X{index} {ends} rppd l=25u w=0.5u")
             index += 1
             continue
         count = max(1, round(device.width / 10))
@@ -36,6 +45,7 @@ def extracted(a2_text=A2, drop=None, extra=()):
                          f"ad=1.9p pd=10.38u as=1.9p ps=10.38u w={device.width / count:g}u l={lengths[device.name]}")
             index += 1
     lines.append("X900 y x vss vss sg13_hv_nmos w=4u l=1u")
+    lines.append(f"Cw0 vdd {instance}_servo 2.5e-17")
     lines.extend(extra)
     return (".subckt amplifier x out vcom sy syb rf rfb ib1 ib2 ib3 ib4 vdd vss vddo vsso\n"
             + "\n".join(lines) + "\n.ends amplifier\n")
@@ -48,12 +58,14 @@ def test_every_entry_device_of_a2_has_a_part():
     names = {device.name for device in slew.entry_devices(devices, rename)}
     assert names == set(slew.PARTS)
     assert {"xnout", "xnrep", "xsink", "xgk"}.isdisjoint(names)
+    assert not any(name.startswith(("xrz", "xrsa", "xrsb", "xcs")) for name in names)
 
 
 def test_parts_of_the_main_branches():
     assert slew.PARTS["xpout"] == "output"
     assert slew.PARTS["xprep"] == "replica"
     assert slew.PARTS["xtail"] == "servo"
+    assert slew.PARTS["xboost"] == "servo"
     assert slew.PARTS["xfs"] == "clamp"
     assert slew.PARTS["xpb"] == "bias"
 
@@ -67,7 +79,9 @@ def test_extracted_fingers_found_by_their_nets():
     assert len(probes["xprep"]) == round(widths["xprep"] / 10)
     assert all(vector.startswith("@n.xchan.xamp.x") and vector.endswith(".nsg13_hv_pmos[ids]")
                for vector in probes["xpout"])
+    assert len(probes["xboost"]) == 1
     assert "@n.xchan.xamp.x900.nsg13_hv_nmos[ids]" not in sum(probes.values(), [])
+    assert not any("rppd" in vector for vector in sum(probes.values(), []))
 
 
 def test_schematic_amplifier_keeps_the_names():
@@ -79,6 +93,25 @@ def test_schematic_amplifier_keeps_the_names():
 def test_device_on_no_known_net_fails():
     stray = "X901 vdd xa2_vbp xa2_nowhere vdd sg13_hv_pmos w=10u l=0.5u"
     with pytest.raises(ValueError, match="matches no device"):
+        slew.finger_probes(extracted(extra=[stray]), A2, AMPLIFIER)
+
+
+def test_device_on_a_resistor_chain_node_fails():
+    # a MOS between two of the chain's unnamed nets, gated by the midpoint
+    stray = "X902 net_0 xa2_mid net_1 vss sg13_hv_nmos w=2u l=1u"
+    with pytest.raises(ValueError, match="matches no device"):
+        slew.finger_probes(extracted(extra=[stray]), A2, AMPLIFIER)
+
+
+def test_extracted_resistor_from_a_supply_fails():
+    stray = "X903 vdd xa2_servo vss rppd l=25u w=0.5u"
+    with pytest.raises(ValueError, match="X903"):
+        slew.finger_probes(extracted(extra=[stray]), A2, AMPLIFIER)
+
+
+def test_unknown_device_on_a2_nets_fails():
+    stray = "X904 xa2_mid vss rhigh l=10u w=0.5u"
+    with pytest.raises(ValueError, match="X904"):
         slew.finger_probes(extracted(extra=[stray]), A2, AMPLIFIER)
 
 
@@ -112,8 +145,8 @@ def test_length_units():
 # currents
 
 PROBES = {"xpout": ["@pout0", "@pout1"], "xrn": ["@rn"], "xprep": ["@prep"], "xnref": ["@nref"],
-          "xpref": ["@pref"], "xtail": ["@tail"], "xch": ["@ch"], "xcl": ["@cl"], "xga": ["@ga"],
-          "xgs": ["@gs"], "xfs": ["@fs"], "xpb": ["@pb"]}
+          "xpref": ["@pref"], "xtail": ["@tail"], "xboost": ["@boost"], "xch": ["@ch"], "xcl": ["@cl"],
+          "xga": ["@ga"], "xgs": ["@gs"], "xfs": ["@fs"], "xpb": ["@pb"]}
 
 
 def column_steps(values):
@@ -139,8 +172,9 @@ def table(standing_vddo, standing_vsso, source_peak=0.0, sink_peak=0.0, source_c
     data["@pout0"] = vddo / 2
     data["@pout1"] = -vddo / 2
     data |= {"@rn": np.zeros(times.shape), "@prep": np.full(times.shape, replica)}
-    for name, value in (("@nref", 5e-6), ("@pref", 1e-6), ("@tail", 1.5e-6), ("@ch", 0.0), ("@cl", 0.0),
-                        ("@ga", 2e-6), ("@gs", 1.5e-6), ("@fs", 1.5e-6), ("@pb", 1.5e-6)):
+    for name, value in (("@nref", 5e-6), ("@pref", 1e-6), ("@tail", 1.5e-6), ("@boost", -0.2e-6),
+                        ("@ch", 0.0), ("@cl", 0.0), ("@ga", 2e-6), ("@gs", 1.5e-6), ("@fs", 1.5e-6),
+                        ("@pb", 1.5e-6)):
         data[name] = np.full(times.shape, value)
     return data
 
@@ -173,10 +207,10 @@ def test_quiescent_sums_the_parts_at_the_worst_column():
     assert code == 100
     assert parts["output"] == pytest.approx(65e-6)
     assert parts["replica"] == pytest.approx(12e-6 + 5e-6 + 1e-6)
-    assert parts["servo"] == pytest.approx(1.5e-6)
+    assert parts["servo"] == pytest.approx(1.5e-6 + 0.2e-6)
     assert parts["clamp"] == pytest.approx(2e-6 + 1.5e-6 + 1.5e-6)
     assert parts["bias"] == pytest.approx(1.5e-6)
-    assert total == pytest.approx(65e-6 + 18e-6 + 1.5e-6 + 5e-6 + 1.5e-6)
+    assert total == pytest.approx(65e-6 + 18e-6 + 1.7e-6 + 5e-6 + 1.5e-6)
     figures = slew.figures(data, LINE, PROBES)
     peak = 2.2e-3 + 65e-6 - 40e-6
     assert figures["peak_ratio"] == pytest.approx(peak / total, rel=1e-4)
