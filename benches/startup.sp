@@ -9,10 +9,12 @@ evcom vcom_s 0 profile 0 1.5
 .include ../circuits/channel.sp
 .include channel_fixture.sp
 
+* 1 ns steps at most: with 2 ns the fast ramp at ss_cold stopped with a timestep too small at
+* 0.80 us, where VDD draws a burst of current as the circuit comes alive
 .control
 set num_threads=1
 save v(vc) v(vcom) v(vrt) v(vrb)
-tran 0.5n 28.352u 0 2n
+tran 0.5n 28.352u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vc) v(vcom) v(vrt) v(vrb)
