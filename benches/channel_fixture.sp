@@ -4,6 +4,15 @@
 * nodes, and with the default vntol Newton leaves a residue on them that builds up over a line.
 .option method=gear klu vntol=1e-8
 
+* operating point aids
+* Some mismatch samples at ss_cold failed gmin and source stepping, and a transient start left the
+* loop railed. A2's servo midpoint starts at VCOM, the level that the servo holds, and every node
+* gets 10 Tohm to ground, which takes at most 0.4 pA and moves a held node by microvolts over a
+* line. The schematic and the extracted amplifier name the midpoint differently, and ngspice skips
+* the name that is missing.
+.nodeset v(xchan.xamp.xa2.mid)=1.5 v(xchan.xamp.xa2_mid)=1.5
+.option rshunt=1e13
+
 * supplies through 1 ohm, scaled by the deck's profile node (1 V for full supplies)
 evdd vdd_e 0 profile 0 {vdd}
 vdd_source vdd_s vdd_e 0

@@ -29,13 +29,27 @@ def fixture():
     return text.replace("$ROOT", str(ROOT))
 
 
+def log_fault(log):
+    """What makes a run's log unusable, or None.
+
+    A transient start after a failed operating point can leave the loop in a railed state that
+    still prints a number, so it counts as a failure.
+    """
+    if re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: TRAN", log):
+        return "ngspice failed"
+    if re.search(r"(?im)^\s*note: transient op started", log):
+        return "the operating point fell back on a transient start"
+    return None
+
+
 def run(deck_name, text):
     path = RUN / deck_name
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=RUN, capture_output=True, text=True, timeout=1800)
     (RUN / f"{path.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: TRAN", result.stdout + result.stderr):
-        raise SystemExit(f"ngspice failed on {deck_name}, see {path.stem}.log")
+    fault = "ngspice failed" if result.returncode != 0 else log_fault(result.stdout + result.stderr)
+    if fault:
+        raise SystemExit(f"{fault} on {deck_name}, see {path.stem}.log")
     return result.stdout
 
 

@@ -155,6 +155,15 @@ def test_no_errors_fail():
         dc.line_error([1e-3, 2e-3], [1e-3])
 
 
+def test_transient_start_of_the_operating_point_fails():
+    fallback = ("Warning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+    assert dc.log_fault(fallback) == "the operating point fell back on a transient start"
+    assert dc.log_fault("Error: Transient op failed, timestep too small\n") == "ngspice failed"
+    assert dc.log_fault("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n") == "ngspice failed"
+    assert dc.log_fault("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") is None
+
+
 def test_y_offset_is_read_at_the_end_of_the_first_column():
     lines = bench.SCHEDULES["dc"]()
     times = np.linspace(0, bench.stop_time(lines), 100001)
