@@ -103,13 +103,21 @@ S1 current from replica mismatch
    uA budget. Through S1's 39.8 ohm and VCOM's 50 ohm that is 0.41 mV, under the 0.45 mV that the
    DC budget gives this line.
 
-   The replicas are now 1:1 copies of the output devices (20 and 56 fingers of 10 um), drawn in
+   The replicas were then made 1:1 copies of the output devices (20 and 56 fingers of 10 um), drawn in
    the same orientation, the PMOS replica in the row above xpout over the same span and the NMOS
    replica beside xnout. A2 grew from 91.8 um to 100.9 um in width and the amplifier to 36320 um2.
    ``make refresh-mc`` at commit 6f7a80c reads 3 sigma of 3.28 uA (tt), 3.64 uA (ss_cold) and
    2.88 uA (ff_hot) split, within the budget at every corner (lumped 4.92 uA at ss_cold). The
    replicas draw another 25 uA from VDD during the whole line, which the supply current row
    absorbs.
+
+   The peak-ratio redesign took the replicas down to 1:5 (4 and 12 fingers of 10 um), each split
+   into two halves at the two ends of its output device's row, so that a linear gradient moves a
+   replica as it moves its output device. The dc bench at ss_cold now reads the S1 current at the
+   end of the reset between -1.55 uA and +5.35 uA over 10 samples, against -1.79 uA to +1.90 uA
+   with the 1:1 replicas before the merge (``signoff sim signoff/video.toml dc --corner ss_cold
+   --samples 10``, extracted amplifier, commit 9d35b2e, and a scratch copy of 6e1f612). Sample 4
+   is over the 4.5 uA budget, and its dc error is 1.24 mV, within the row. REFRESH_MC_PLACEHOLDER
 
 Replica servo oscillating between resets
    A transient of A2's replica servo on the extracted amplifier, with the refresh switches open
@@ -186,6 +194,14 @@ Servo zero with smaller replicas
    76.6 deg at 1:1 (``servo_loop`` on the edited schematic netlists, commit 8f37ef8). Leaving
    xnref at its size gives 66.9 deg at 1:10.
 
+   The peak-ratio redesign then put the replicas at 1:5 with xpref at a quarter of its size and
+   xnref as before, and the merged A2 keeps them with the 78 kohm zero. On the extracted amplifier
+   the row reads 78.4 deg at 11.9 MHz (tt), 79.4 deg at 11.5 MHz (ss_cold) and 77.5 deg at
+   12.4 MHz (ff_hot) with the refresh open, and 86.2, 93.7 and 79.5 deg at 3.6 to 3.8 MHz with it
+   closed (``signoff run signoff/amplifier.toml``, commit 4f0dd70, and ``signoff sim
+   signoff/amplifier.toml servo_loop`` at each corner, commit b1b8984). The open crossover rose
+   from about 7 MHz at 1:1 by the 1.7 times that the trials predicted.
+
 Servo start-up with a slower loop
    The crossover and the zero fix the ratio of the servo's tail current to its capacitor, so the
    servo slews its capacitor at about 0.4 V/us, and after a 1 us supply ramp at ss_cold the bias
@@ -204,6 +220,46 @@ Servo start-up with a slower loop
    A start-up PMOS twice as wide, or a tail of 1.35 uA, left it at 0.33 mV and 0.32 mV (scratch
    edits of the extracted netlist), because the last part is the zero's own slow settling rather
    than the slew.
+
+Start-up bench stopped in the ramp
+   With the merged A2 the start-up bench at ss_cold stopped at 0.797 us, inside the 1 us supply
+   ramp, with a timestep too small on VDD, on the extracted amplifier and on the schematic alike
+   (``signoff sim signoff/video.toml startup --corner ss_cold``, with and without
+   ``--schematic``, commit 4f0dd70). At that moment VDD is at 2.4 V and draws a burst of 1 mA to
+   3 mA for a few nanoseconds as the circuit comes alive. A copy of the deck with A2 as it was
+   before the merge shows the same burst and runs through it, and the bench at commit 6e1f612 reads
+   0.319 mV at ss_cold (extracted amplifier, a scratch copy of that commit). The merged A2 differs
+   there mostly in its output PMOS: the refresh switch charges a larger gate node, so the gate lags
+   VBP by 0.34 V instead of 0.22 V and xpout drives 3.8 mA into S1 during the ramp instead of 1.2
+   mA to 1.6 mA, until the switch catches up. The same deck with ngspice's default truncation
+   tolerance (without ``xtrtol=7``) also runs through, so the stop is the integrator's and not a
+   fault of the circuit (scratch runs of the schematic deck, saving A2's nodes). The start-up deck
+   now takes 1 ns steps at most, as the dc deck does. The row reads 0.165 mV after the fast ramp and
+   0.020 mV after the slow one at ss_cold, and 0.235 mV and 0.013 mV at tt (``signoff sim
+   signoff/video.toml startup`` at each corner, extracted amplifier, commit 48cb7d3). Each corner
+   took about 8 minutes, against about 4.5 minutes for the bench of 6e1f612 with 2 ns steps, with
+   other runs on the machine in both cases.
+
+Operating point of the dc samples
+   The dc bench at ss_cold lost three of its ten samples at the operating point. Gmin and source
+   stepping failed and ngspice fell back on a transient start: samples 1 and 7 stopped there, and
+   sample 4 ran on from a railed loop and read 1082.6 mV at codes 64 and 960 (``signoff sim
+   signoff/video.toml dc --corner ss_cold --samples 10``, extracted amplifier, commit 48cb7d3).
+   The bench at commit 6e1f612, before the merge, loses its sample 7 the same way (1082.45 mV, a
+   scratch copy of that commit), so the hazard is older than the merge. ngspice's singular-matrix
+   warnings named internal nodes of rppd resistors, one of them in the servo's chains, and a
+   device of A1. A nodeset of the servo midpoint at VCOM, in the fixture that every channel deck
+   includes, mended samples 1 and 4 (0.567 mV and 1.239 mV), but sample 7 still failed (the same
+   command on 48cb7d3 with the nodeset added).
+   Nodesets of further A2 nodes made it converge or fail by turns, so they were not kept. Its
+   operating point converged with the sparse solver in place of KLU, at 7.8 minutes for the
+   sample against about 2 minutes, and with a shunt of 1 Tohm to 100 Tohm on every node
+   (ngspice's ``rshunt``). The fixture now sets 10 Tohm, which takes at most 0.4 pA from a node and
+   moves R by about 8 uV over a 52 us line, and the leakage deck, which sets the droop, has no
+   shunt. All ten samples then converge directly and read 1.53 mV at worst (sample 7), within
+   the 5 mV row and the 2 mV stretch row (the same command, commit 9d35b2e). The dc bench also
+   counts a transient start of the operating point as a failure, so a railed loop can no longer
+   print a figure.
 
 Servo offset with source resistors
    The source resistors refer the mirror's mismatch to the input about three times over, the
@@ -375,6 +431,21 @@ Servo tail off the bias line
    The 0.9 uA tail was first drawn 1 um wide where the 2 um one had been, which put its lower gate
    contact 0.5 um above the Metal2 line that joins the gates of the PMOS bias mirror, and LVS
    found pbias in two pieces. The tail now sits 0.5 um lower, so its gate meets the line.
+
+Servo column beside the split replicas
+   The servo's rppd column and the peak-ratio redesign of A2 (replica halves at both ends of each
+   output row, a third column of NMOS level-shift capacitors) were drawn apart from the same A2.
+   Merged line by line, the scripts placed the servo's upper resistor row across the output row,
+   its second loop capacitor over the NMOS capacitor array, and the start-up PMOS's gate riser
+   across the vbn line under the output row. LVS found the ib4 port shorted to the substrate and
+   DRC reported 16 rules (``signoff run signoff/amplifier.toml --only drc,lvs`` on the plain
+   merge). The servo column now starts 0.6 um right of the NMOS array, with the same resistor and
+   capacitor geometry as before. The metal6 line from the zero resistor to both loop capacitors
+   runs at y = 13.5 um, below the array's lower right unit, and the start-up PMOS reaches the
+   midpoint track on metal3. A2 is 167.6 um by 75 um (140.8 um wide without the servo column), and
+   the amplifier covers 44928 um2. DRC, LVS and both loop rows pass (``signoff run
+   signoff/amplifier.toml``, commit 4f0dd70). The script now draws with the shared helpers of
+   layout/common.tcl, and the GDS of A2 and of the amplifier is unchanged on every layer.
 
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst

@@ -88,8 +88,9 @@ below 3.4 V. doc/design_notes.rst gives the reason for each figure above the rat
 datasheet states them.
 
 The S1 current at the end of the reset read at most 1.56 uA over the 30 dc samples of this run
-(extracted amplifier), within the 4.5 uA budget. A2's replicas are 1:1 copies of its output
-devices. `make refresh-mc`, run at commit 6f7a80c, simulates A2's refresh path alone over 300
+(extracted amplifier), within the 4.5 uA budget. A2's replicas were then 1:1 copies of its output
+devices and are now 1:5, each split into halves at both ends of its output device's row.
+`make refresh-mc`, run at commit 6f7a80c with the 1:1 replicas, simulates A2's refresh path alone over 300
 fixed-seed samples a corner: with the fingers split as the layout draws them, 3 sigma is 3.64 uA
 at ss_cold, 3.28 uA at tt and 2.88 uA at ff_hot. The schematic spreads wider than the layout
 (4.92 uA at ss_cold) because the kit draws its 3 nm length offset once for each instance, and the
@@ -98,12 +99,13 @@ schematic writes each device as one instance of many fingers.
 A2's replica servo oscillated while the refresh switches were open, and its first lead zero, a
 triode NMOS, left it 33 deg of phase margin on the extracted amplifier. The zero is now 78 kohm of
 rppd in series with 1.9 pF, the servo's inputs have source resistors that bring its crossover down
-to about 7 MHz, and a PMOS from VCOM charges the servo node after power-up. The servo has its own
-row in `signoff/amplifier.toml`, broken at its midpoint input with the refresh open and closed:
-82.6 deg at worst (ff_hot, refresh open) on the extracted amplifier, and the startup row reads
-0.33 mV at ss_cold (`signoff run signoff/amplifier.toml` and `signoff sim signoff/video.toml
-startup --corner ss_cold`, commit 8f37ef8). The design notes give the figures under "Servo margin
-on the extracted amplifier" and the entries after it.
+to about 12 MHz with the 1:5 replicas, and a PMOS from VCOM charges the servo node after power-up.
+The servo has its own row in `signoff/amplifier.toml`, broken at its midpoint input with the
+refresh open and closed: 77.5 deg at worst (ff_hot, refresh open) on the extracted amplifier
+(`signoff run signoff/amplifier.toml`, commit 4f0dd70), and the startup row reads 0.165 mV at
+ss_cold (`signoff sim signoff/video.toml startup --corner ss_cold`, extracted amplifier, commit
+48cb7d3). The design notes give the figures under "Servo margin on the extracted amplifier" and
+the entries after it.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
@@ -145,10 +147,12 @@ reason.
 
 The amplifier is drawn in Magic from the kit's device generators, one row from left to right:
 As1 (the slew boost), A1 (flipped, with its common-centroid input pair and a guard ring), the
-offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with their
-replicas beside them, the level-shift capacitors next to their gate nodes, in a guard ring).
+offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with half of
+each replica at either end, the level-shift capacitors next to their gate nodes, and the servo's
+loop capacitors and rppd chains in a column at its right edge).
 The blocks are wired in one channel below the row and one above it, and the ports are labelled
-on metal in the schematic's order. It covers about 40000 um2. `signoff run signoff/amplifier.toml`
+on metal in the schematic's order. It covers 44928 um2 (`signoff run signoff/amplifier.toml`,
+commit 4f0dd70). `signoff run signoff/amplifier.toml`
 checks DRC and LVS, extracts its capacitance and runs the loop benches of the amplifier alone and
 of A2's replica servo.
 `make plots` draws the picture from the built GDS with `doc/plot_layout.py`.
