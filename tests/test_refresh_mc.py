@@ -71,4 +71,5 @@ def test_deck_holds_fixed_seed_and_one_thread():
     text = refresh_mc.deck(path, corner, "split", 5, 11)
     assert "mos_ss_mismatch" in text and ".temp -20" in text
     assert "setseed 11" in text and "set num_threads=1" in text
-    assert text.count("xpout_") == 56
+    fingers = {name: int(params["ng"]) for name, _, _, params in path}
+    assert fingers["xpout"] > 1 and text.count("xpout_") == fingers["xpout"]
