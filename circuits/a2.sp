@@ -35,7 +35,7 @@ xrp_dummy gp rf gp vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 xnrep mid vbn vss vss sg13_hv_nmos w=40u l=0.6u ng=4 as=13.6p ad=7.6p ps=82.72u pd=41.52u  $ 10 um fingers as in the output NMOS
 xprep mid vbp vdd vdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28.8p ad=22.8p ps=165.76u pd=124.56u  $ 10 um fingers as in the output PMOS
 xnref vbn vbn vss vss sg13_hv_nmos w=27.5u l=0.6u ng=2 as=9.35p ad=5.225p ps=56.36u pd=28.26u  $ sets VBN at 5 uA so that the output runs at 48 uA with its drain at vcom
-xpref vbp vbp vdd vdd sg13_hv_pmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ diode for VBP, fed by the servo, 1.2 uA
+xpref vbp vbp vdd vdd sg13_hv_pmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ diode for VBP, fed by the servo, 1 uA
 xsink vbp servo vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ servo output current into the VBP diode
 * servo loop capacitor with a lead zero
 * Without the zero the loop has almost no phase margin while the refresh switches are open.

@@ -111,6 +111,16 @@ S1 current from replica mismatch
    replicas draw another 25 uA from VDD during the whole line, which the supply current row
    absorbs.
 
+   The replicas are now 1:5 copies, each drawn as two halves at the ends of its output device's
+   row (see "Peak ratio against all of A2's standing current" below). ``make refresh-mc`` at
+   commit d315869 reads 3 sigma of 5.24 uA (tt), 5.88 uA (ss_cold) and 4.52 uA (ff_hot) split
+   (lumped 7.02 uA at ss_cold), which is over the 4.5 uA budget at every corner. Through S1 and
+   VCOM's 50 ohm that is 0.53 mV at ss_cold, against the 0.45 mV line of the DC budget. The dc
+   bench over 10 samples read at most 4.13 uA through S1 at ss_cold, 4.53 uA at ff_hot and
+   4.08 uA at tt, with a worst error of 1.61 mV, 1.82 mV and 1.66 mV against the 5 mV
+   limit (``signoff sim signoff/video.toml dc --corner CORNER --samples 10`` at commit d315869,
+   extracted amplifier).
+
 Replica servo oscillating between resets
    A transient of A2's replica servo on the extracted amplifier, with the refresh switches open
    as they are for most of each line, showed the servo in a steady oscillation: the replica
@@ -144,6 +154,192 @@ Start-up with the servo's lead zero
    after gmin and source stepping failed. The capacitor is now the single 0.94 pF unit again, with
    a longer triode NMOS for the zero, and the fast ramp at ss_cold reads 0.28 mV (CI run of
    b2ab37a, extracted amplifier).
+
+Peak ratio against all of A2's standing current
+   The slew bench divided the peak by the VDDO current at code 512, 51.4 uA at tt, for a ratio of
+   43.0 (CI run of b2ab37a, extracted amplifier). That is the output branch alone at one code. A2
+   also runs its replica stack, its servo and its clamp and bias branches from VDD, and its
+   output branch stands higher at code 100. The bench is now a command bench,
+   ``benches/slew.py``, which writes its own deck with the drain current of every finger of the
+   devices it counts saved. It divides by the sum of A2's branches at rest in the column where that sum is largest
+   (the last 20 ns of each column of the codes 512, 100, 920, 100 and 512), and it takes each
+   peak above the standing current of its own supply at the end of the column before the step.
+   On the design of 446a5c2 it read 135.5 uA at code 100 and a ratio of 16.0
+   (``signoff sim signoff/video.toml slew --corner tt`` at commit 4fdb96a, extracted amplifier).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - devices counted
+        - 446a5c2
+        - d315869
+      * - output
+        - xpout, xrn
+        - 65.1 uA
+        - 51.0 uA
+      * - replica
+        - xprep, xnref, xpref
+        - 60.6 uA
+        - 15.7 uA
+      * - servo
+        - xtail
+        - 1.8 uA
+        - 1.7 uA
+      * - clamp
+        - xch, xcl, xga, xgs, xfs
+        - 6.1 uA
+        - 5.8 uA
+      * - bias
+        - xpb
+        - 1.8 uA
+        - 1.7 uA
+      * - all of A2, at code 100
+        -
+        - 135.5 uA
+        - 76.0 uA
+      * - peak, the smaller of sourced and sunk
+        -
+        - 2.17 mA
+        - 2.33 mA
+      * - ratio
+        -
+        - 16.0
+        - 30.7
+
+   A device is counted when its drain or source sits on VDD, VDDO, VBN (where the bias block
+   feeds A2's reference current) or Y (where the clamps take A1's current). The devices that
+   return those currents, such as xnout, xnrep, xsink and xgk, are left out, so that no current
+   is counted twice. The bench stops when a device of ``circuits/a2.sp`` takes current from one
+   of those nets without a part in its table or is not a MOS, when an extracted MOS on a net that
+   only A2 uses matches no device of A2 by model, length, gate, bulk and channel nets, and when
+   the fingers found for a device differ from its schematic width by more than 1 %. At every
+   column the output part must also agree with the VDDO pin within 1 % and 0.1 uA, since VDDO
+   feeds xpout alone. A new device of A2 on one of those nets therefore needs its part in the
+   bench before the bench runs again.
+
+Standing current rising with the output
+   On the extracted amplifier of 446a5c2 the output branch stood at 65.1 uA at code 100 (OUT at
+   2.5 V), 51.4 uA at code 512 and 38.8 uA at code 920, against 59.0 uA, 51.1 uA and 42.4 uA on
+   the schematic (slew bench at tt). Both gate nodes are held, so each moves with OUT through its
+   own device's gate-drain capacitance, and the stage settles where the two currents are equal.
+   The extracted NMOS, one instance a finger, reads 71 fF from drain to gate at 50 uA against
+   48 fF for the schematic's one instance of 20 fingers, while the PMOS reads 93 fF in both (an
+   AC run of the two forms at tt, not kept). On a 1.6 pF node the NMOS gate moved with OUT about
+   2.5 times as much as the PMOS gate on its 4 pF node, on top of the NMOS's larger drain-induced
+   barrier lowering. The NMOS capacitor is now 5.3 pF, and the output branch stands at
+   48.7 uA, 51.0 uA and 45.8 uA at codes 512, 100 and 920 (slew at tt, commit d315869, extracted
+   amplifier).
+
+   A capacitor of about 130 fF from OUT to the PMOS gate evens the two nodes as well, at a
+   thirtieth of the area, but it adds Miller capacitance at Y: on an edited copy of the extracted
+   netlist the crossover at code 960 at ss_cold fell from 18.99 MHz to 16.15 MHz, so it was not
+   used.
+
+Peak ratio of 30
+   With the new denominator the ratio was 16.0. The replicas went from 1:1 to 1:5, which takes the
+   replica stack from 51.0 uA to 9.7 uA and the VBP diode from 4.6 uA to 1.0 uA. A2's
+   standing current went from 51 uA to 48 uA at code 512 (xnref 27.5 um instead of 26 um). The
+   output PMOS went from 560 um to 600 um with its capacitor from 4 pF to 4.2 pF, and the low
+   clamp from two fingers to one, so that Y clamps about 10 mV lower; both give more sourced
+   current within the clamped swing. The attempts on the way were run by the slew bench at tt on
+   edited copies of the extracted netlist of 446a5c2 (not kept), and the last on the first drawn
+   version:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - A2 at rest
+        - peak
+        - ratio
+      * - 1:4 replicas, NMOS capacitor 3.2 pF
+        - 85.6 uA
+        - 2.17 mA
+        - 25.4
+      * - the same with a 720 um output PMOS on 5.2 pF
+        - 86.3 uA
+        - 2.34 mA
+        - 27.2
+      * - 1:10 replicas, NMOS capacitor 3.2 pF
+        - 75.8 uA
+        - 2.16 mA
+        - 28.5
+      * - 1:4 replicas, 5.4 pF, 720 um PMOS, one-finger clamp, 45 uA at rest
+        - 75.7 uA
+        - 2.43 mA
+        - 32.2
+      * - 1:5 replicas, 5.3 pF, 600 um PMOS, one-finger clamp, 45 uA at rest (drawn, a4855dd)
+        - 72.7 uA
+        - 2.33 mA
+        - 32.1
+
+   The sourced peak is the smaller one, and it grows less than the PMOS's width, because Y stops
+   at the low clamp and the PMOS gate follows Y through its capacitor divider. The 720 um PMOS
+   gave 8 % more peak for 29 % more width. The first drawn version (commit a4855dd) ran A2 at
+   45 uA and read 32.1, but its crossover at code 960 in the crossing of ff MOS with wcs
+   passives was 15.54 MHz against the 16 MHz floor (``signoff sim crossings/crossings.toml loop
+   --corner fast_mos_slow_passives``, extracted amplifier), in part because OUT's metal4 link
+   added 14 fF onto Y under the capacitor plates (see "Replica halves at the ends of the output
+   rows"). At 48 uA,
+   with the link moved, the crossing reads 16.23 MHz there and 16.73 MHz slow and hot, the
+   ratio 30.7 and the crossover at ss_cold 19.49 MHz (loop bench, commit d315869, extracted
+   amplifier). Halving the PMOS bias diode's current by its width or its length was tried too:
+   the narrower or longer diode needs more gate drive for its current, so its mirrors rose from
+   1.74 uA to 2.1 uA and 2.3 uA and A2's total went up, and it was dropped.
+
+   The NMOS gate node's lowest point at ff_hot fell from 0.13 V to 0.045 V above VSS, because it
+   follows Y more closely on 5.3 pF (settle bench at ff_hot, saved nodes, commits 446a5c2 and
+   d315869, extracted amplifier). It stays inside the rails, so the refresh switch's junction stays
+   reverse-biased, but the 0.15 V margin of the plan is gone there. The PMOS gate node peaks at
+   3.52 V at ff_hot, 3.55 V before.
+
+Replica servo with the 1:5 replicas
+   The smaller replicas take capacitance off the servo's nodes and current out of its output.
+   With the servo loop broken at its midpoint input by an L-C tee, in the loop bench's sample
+   phase at code 512 with the refresh switches open (an AC run on the extracted amplifier, not
+   kept), the nodes and the loop read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - 446a5c2
+        - d315869
+      * - capacitance of mid at 100 MHz, tt
+        - 377 fF
+        - 104 fF
+      * - capacitance of vbp at 100 MHz, tt
+        - 759 fF
+        - 172 fF
+      * - replica stack current, tt
+        - 51.0 uA
+        - 9.7 uA
+      * - VBP diode and sink current, tt
+        - 4.6 uA
+        - 1.0 uA
+      * - loop gain at 1 kHz, tt
+        - 4116
+        - 6409
+      * - crossover and margin, tt
+        - 16.4 MHz, 37.5 deg
+        - 24.3 MHz, 20.9 deg
+      * - crossover and margin, ss_cold
+        - 13.8 MHz, 41.1 deg
+        - 20.7 MHz, 26.7 deg
+      * - crossover and margin, ff_hot
+        - 19.6 MHz, 32.8 deg
+        - 28.6 MHz, 13.8 deg
+      * - margin with the refresh switches closed, tt
+        - 54.0 deg
+        - 52.8 deg
+
+   The sink now carries about 1 uA, deep in weak inversion, so its transconductance over that of
+   the VBP diode is about 1.6 times what it was, and the whole loop gain rises by that much. The
+   lead zero must be tuned again for these figures. Restoring the diode's 56 um gave back the DC
+   gain but not the margin (21 deg at ff_hot), because the smaller nodes now put the crossover
+   higher. No bench of the channel saw a change: VBP reaches the output gates only through the
+   closed refresh switch, where the loop keeps its margin.
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
@@ -252,6 +448,21 @@ Crossover with fast MOS and slow passives
    amplifier), and 17.17 MHz in ``make crossings`` of 2d5afea (17.19 MHz in that of bb662be). A
    row of ``signoff/video.toml`` cannot choose the passives apart from its corners, and a fourth
    corner would run every row there, so this case is kept by ``make crossings`` alone, outside CI.
+
+Replica halves at the ends of the output rows
+   Each 1:5 replica is drawn as two halves, one at either end of its output device's row, so the
+   two halves' centroid is the output device's and a linear gradient in any direction shifts
+   both alike. The PMOS row holds 6, 60 and 6 fingers on three wells (vdd, vddo, vdd, 1.9 um
+   apart), and the NMOS row 2, 20 and 2 fingers. Each half takes its drains down to a mid track
+   under the row and its gates to a vbp or vbn track. The VBP diode sits over xprep_b and the VBN
+   diode over xnrep_a. The NMOS capacitor has six units in three columns, the two left
+   columns short below the band to clear the servo capacitor, and A2 is now 140.8 um wide
+   (103.96 um before). The amplifier covers 41471 um2 (``signoff run signoff/amplifier.toml``).
+
+   The replica halves sit between xpout and xnout, so OUT crosses them on metal4. The first run
+   of that link lay under the upper row of Y's bottom plates and put 20.4 fF from OUT onto Y
+   (6.6 fF before), which the loop sees as Miller capacitance. In the band between the capacitor
+   rows it is 12.2 fF (extracted netlist at d315869).
 
 Offset of the drawn amplifier
    With the amplifier as first drawn (A1 at 7 uA), the function bench at tt read +0.45 mV at

@@ -46,8 +46,8 @@ row from the same run.
 | sample-phase crossover, lowest of the three codes (own row) | 16 MHz | 20.6 MHz | ss_cold | extracted amplifier | loop | met |
 | phase margin, A1 in unity gain during the reset | 55 deg | 86.4 deg | ss_cold | extracted amplifier | loop | met |
 | phase margin of the amplifier alone, panel load, feedback of one half (own row) | 55 deg | 60.8 deg | ss_cold | extracted | amp_loop | met |
-| peak output current | 1.5 mA | 2.21 mA | tt | extracted amplifier | slew | met |
-| peak current over A2's quiescent current | 30 | 43.0 | tt | extracted amplifier | slew | met |
+| peak output current, above the standing current | 1.5 mA | 2.33 mA | tt | extracted amplifier | slew at d315869 | met |
+| peak current over all of A2's quiescent current | 30 | 30.7 | tt | extracted amplifier | slew at d315869 | met |
 | supply current over a 52 us line | 1.7 mA | 0.703 mA | tt | extracted amplifier | line | met |
 | worst column-end error over a 52 us line | 5 mV | 0.374 mV | tt | extracted amplifier | line | met |
 | worst column-end error, 12 columns across segment edges | 5 mV | 0.57 mV | ff_hot | extracted amplifier | function | met |
@@ -66,6 +66,14 @@ row from the same run.
 
 `signoff` writes "met on the schematic" for the rows of a configuration of kind models whatever
 netlist the cells come from; the view column above says which netlist each bench simulated.
+
+The two slew rows are not from that run. The bench now divides the peak by every current that A2
+draws at rest, taken at the code where it is largest, and it takes each peak above the standing
+current of its supply; on the design of b2ab37a that reads 16.0. A2 was changed for it, and
+`signoff sim signoff/video.toml slew --corner tt` at commit d315869 reads 76.0 uA at code 100
+(output branch 51.0 uA, replica stack and reference diodes 15.7 uA, clamps 5.8 uA, servo and bias
+1.7 uA each) and a ratio of 30.7 on the extracted amplifier. doc/design_notes.rst ("Peak ratio
+against all of A2's standing current") gives the other rows at that commit.
 
 The stretch rows read 134.1 ns against 180 ns and 1.79 mV against 2 mV, both met. The supply
 current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL, which
@@ -87,12 +95,17 @@ whose gate sits on VDD. Every other block stays below 3.4 V. doc/design_notes.rs
 for each figure above the rating, and the datasheet states them.
 
 The S1 current at the end of the reset read at most 1.56 uA over the 30 dc samples of this run
-(extracted amplifier), within the 4.5 uA budget. A2's replicas are 1:1 copies of its output
-devices. `make refresh-mc`, run at commit 6f7a80c, simulates A2's refresh path alone over 300
-fixed-seed samples a corner: with the fingers split as the layout draws them, 3 sigma is 3.64 uA
-at ss_cold, 3.28 uA at tt and 2.88 uA at ff_hot. The schematic spreads wider than the layout
-(4.92 uA at ss_cold) because the kit draws its 3 nm length offset once for each instance, and the
-schematic writes each device as one instance of many fingers.
+(extracted amplifier), within the 4.5 uA budget, with A2's replicas then 1:1 copies of its output
+devices. They are now 1:5 copies, each drawn as two halves at the ends of its output device's
+row (commit d315869). `make refresh-mc` simulates A2's refresh path alone over 300 fixed-seed
+samples a corner: with the fingers split as the layout draws them, 3 sigma is 5.88 uA at
+ss_cold, 5.24 uA at tt and 4.52 uA at ff_hot at that commit (3.64 uA, 3.28 uA and 2.88 uA with
+the 1:1 replicas at 6f7a80c), over the 4.5 uA budget at every corner and 0.53 mV at the output at
+ss_cold. The dc bench reads at most 1.82 mV over 10 samples at each corner, against 5 mV
+(`signoff sim signoff/video.toml dc --corner CORNER --samples 10` at d315869, extracted
+amplifier). The schematic spreads wider than the layout (7.02 uA at ss_cold) because the kit
+draws its 3 nm length offset once for each instance, and the schematic writes each device as one
+instance of many fingers.
 
 A2's replica servo has a lead zero (a triode NMOS under its loop capacitor), because it oscillated
 while the refresh switches were open. A first version with the capacitor doubled left the servo
@@ -140,11 +153,13 @@ reason.
 
 The amplifier is drawn in Magic from the kit's device generators, one row from left to right:
 As1 (the slew boost), A1 (flipped, with its common-centroid input pair and a guard ring), the
-offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with their
-replicas beside them, the level-shift capacitors next to their gate nodes, in a guard ring).
+offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO with half of
+each replica at either end of their rows, the level-shift capacitors next to their gate nodes,
+in a guard ring).
 The blocks are wired in one channel below the row and one above it, and the ports are labelled
-on metal in the schematic's order. It covers about 37000 um2. `signoff run signoff/amplifier.toml`
-checks DRC and LVS, extracts its capacitance and runs the loop bench on the amplifier alone.
+on metal in the schematic's order. It covers 41471 um2 at commit d315869.
+`signoff run signoff/amplifier.toml` checks DRC and LVS, extracts its capacitance and runs the
+loop bench on the amplifier alone.
 `make plots` draws the picture from the built GDS with `doc/plot_layout.py`.
 
 ## Files
