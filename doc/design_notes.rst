@@ -831,6 +831,16 @@ Y at a column end in the leakage deck
    that run leaves it. R's leakage moved by less than 0.1 %, so the droop (0.06 mV at 85 C) is
    unchanged.
 
+Model bench without the settle deck's saves
+   Once the settle deck included the generated list of every MOS terminal to save
+   (benches/codes/settle_saves.sp, for the device voltages), the model bench's copy of that deck
+   stopped at once in its run folder, which holds no codes/ directory, and the model_settling row
+   gave no value at any corner (the fresh-clone CI run of main after the level shifter's merge).
+   The model needs the output and the supply currents only, so its copy drops that include, and a
+   test builds the model bench's decks from the present benches and checks that each include names
+   a file that exists. The row then read 1.38 % at tt (``signoff sim signoff/video.toml model
+   --corner tt``, schematic of the string, MDAC, shifters and bias, commit 89d1ba7 with the fix).
+
 Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build
    stopped when the top script read offset_store.pins. The rule now lists all four blocks.

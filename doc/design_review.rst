@@ -8,6 +8,7 @@ that covers it. The last column names what runs today; a test that is not built 
 the fixture, the decks and their measurement code were read and the settle and reset waveforms
 were looked at in all three corners. Finding 13 came from a second review of the plan, and
 finding 14 from a transient of the replica servo on its own after the replicas were drawn at 1:1.
+The fixes of findings 9 and 14 were later replaced by those of findings 21 and 20.
 Findings 20 to 26 come from a review of the signed-off channel, which read every netlist, deck,
 measurement script, the model, the logic benches and the flow, read the waveforms of a CI run, ran
 the servo loop on the extracted amplifier and tried mutations of the RTL and of the measurement
@@ -155,6 +156,40 @@ code on scratch copies.
      - A transient of the servo on the extracted amplifier at tt and ss_cold, with a kick on the
        midpoint and a step on VCOM, in both phases (a design run, not kept). ``dc`` and
        ``startup`` at every corner cover the servo's settling within the reset.
+   * - 20
+     - A2's replica servo, broken at the gate of its midpoint input on the extracted amplifier,
+       crossed at 18.8 MHz with 34 deg of margin at ff_hot with the refresh open. The triode NMOS
+       of finding 14 read 25.5 kohm to 29.8 kohm instead of 35 to 40 kohm, with its gate on VDD.
+     - serious
+     - The zero is 78 kohm of rppd in series with two 0.94 pF units, each input of the servo has
+       208 kohm of rppd in its source and the tail is 0.9 uA, so the crossover comes down below the
+       loop's fast poles; a PMOS from VCOM charges the servo node after power-up.
+     - Row ``servo_phase_margin`` (bench ``servo_loop``, refresh open and closed) in
+       ``signoff/amplifier.toml``, on the extracted amplifier at every corner; ``startup`` at every
+       corner for the first reset.
+   * - 21
+     - slew.peak_ratio divided the peak by the VDDO current at code 512 alone. With A2's 1:1
+       replica stack, its servo and its clamps, A2 stood at 110 uA or more, and the ratio was near
+       20 against 30.
+     - serious
+     - The slew bench reads every current that A2 draws from VDD, VDDO, VSS and VSSO at rest, at
+       each of its codes, prints each branch, and divides the peak above the standing current by
+       the largest. A2 runs at 48 uA with 1:5 replicas, each split into halves at both ends of its
+       output device's row, a 5.3 pF NMOS level-shift capacitor that keeps the standing current
+       flat over the output range and a 600 um output PMOS.
+     - Row ``peak_ratio`` of ``slew`` at tt; ``make refresh-mc`` for the S1 current that the smaller
+       replicas leave (over its 4.5 uA budget, row ``s1-current`` of ``signoff/pending``), and
+       ``dc`` at every corner over 10 samples.
+   * - 22
+     - At ff_hot every level shifter's xp1 held 4.01 V gate to drain and 3.95 V drain to source at
+       each edge, kicked past the rail through its gate-drain capacitance.
+     - serious
+     - The shifter's pull-downs have NMOS cascodes with their gates on VDDC, keepers hold the
+       cross-coupled nodes, and a capacitor at the input slows the edge that kicked them, within
+       the 10 ns delay.
+     - Row ``device_overvoltage`` of ``settle`` at every corner (the largest terminal-pair voltage of
+       any MOS of the channel less VDD, at most 0.1 V), and rows ``shifter_delay`` and
+       ``shifter_flip_high_vdd_low_vddc``.
    * - 23
      - With the reset branch no longer setting the wait state, the sequencer runs a reset and loads
        columns after a mid-line RST_N without any LINE. Both logic benches pulsed LINE 2 to 6

@@ -165,6 +165,8 @@ def transistor_settling():
     body = text.split("\n", 1)[1].split(".control")[0]
     body = replace_once(body, ".include ../circuits/channel.sp", f".include {ROOT / 'circuits/channel.sp'}")
     body = replace_once(body, ".include channel_fixture.sp", fixture()).replace("$ROOT", str(ROOT))
+    # the model needs the output and the supply currents only, not the device voltages' saves
+    body = replace_once(body, ".include codes/settle_saves.sp", "")
     transient = re.search(r"(?m)^tran .*$", text)
     if not transient:
         raise SystemExit("model bench: no tran line in benches/settle.sp")

@@ -226,3 +226,34 @@ def test_quiescent_pairs_need_a_recurring_code():
     line = bench.Line(1, [100, 920])
     with pytest.raises(SystemExit):
         post.quiescent_pairs(step_table(line, 10e-9, 10e-9), line)
+
+
+# decks that the model bench builds from the channel's benches
+
+class _Captured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("build", ["transistor_settling", "front_end"])
+def test_model_bench_decks_include_only_files_that_exist(build, tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(model_bench, "corner", model_bench.Corner({
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27"}))
+    decks = {}
+
+    def capture(name, deck):
+        decks[name] = deck
+        raise _Captured
+
+    monkeypatch.setattr(model_bench, "run", capture)
+    with pytest.raises(_Captured):
+        getattr(model_bench, build)()
+    (deck,) = decks.values()
+    includes = re.findall(r"(?im)^\.include\s+(\S+)", deck)
+    assert includes
+    for name in includes:
+        path = Path(name) if Path(name).is_absolute() else tmp_path / name
+        assert path.is_file(), f"{build} includes {name}, which the run folder does not hold"
