@@ -127,6 +127,13 @@ S1 current from replica mismatch
    1.82 mV and 1.66 mV against the 5 mV limit (``signoff sim signoff/video.toml dc --corner CORNER
    --samples 10``, extracted amplifier).
 
+   After the merge with the servo, whose source resistors now sit on the refresh path too,
+   ``make refresh-mc`` at commit 982fa0a reads 3 sigma of 5.14 uA (tt), 5.81 uA (ss_cold) and
+   4.41 uA (ff_hot) split (lumped 6.87 uA at ss_cold). The dc bench at tt reads at most 5.72 uA
+   through S1 over 10 samples and a worst error of 1.45 mV (``signoff sim signoff/video.toml dc
+   --corner tt --samples 10``, extracted amplifier, commit 89d1ba7). The S1 current stays in
+   ``signoff/pending`` as over its budget: the 1:1 replicas that met it cost the peak ratio.
+
 Replica servo oscillating between resets
    A transient of A2's replica servo on the extracted amplifier, with the refresh switches open
    as they are for most of each line, showed the servo in a steady oscillation: the replica
