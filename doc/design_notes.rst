@@ -103,13 +103,36 @@ S1 current from replica mismatch
    uA budget. Through S1's 39.8 ohm and VCOM's 50 ohm that is 0.41 mV, under the 0.45 mV that the
    DC budget gives this line.
 
-   The replicas are now 1:1 copies of the output devices (20 and 56 fingers of 10 um), drawn in
+   The replicas were then made 1:1 copies of the output devices (20 and 56 fingers of 10 um), drawn in
    the same orientation, the PMOS replica in the row above xpout over the same span and the NMOS
    replica beside xnout. A2 grew from 91.8 um to 100.9 um in width and the amplifier to 36320 um2.
    ``make refresh-mc`` at commit 6f7a80c reads 3 sigma of 3.28 uA (tt), 3.64 uA (ss_cold) and
    2.88 uA (ff_hot) split, within the budget at every corner (lumped 4.92 uA at ss_cold). The
    replicas draw another 25 uA from VDD during the whole line, which the supply current row
    absorbs.
+
+   The peak-ratio redesign took the replicas down to 1:5 (4 and 12 fingers of 10 um), each split
+   into two halves at the two ends of its output device's row, so that a linear gradient moves a
+   replica as it moves its output device. The dc bench at ss_cold now reads the S1 current at the
+   end of the reset between -1.55 uA and +5.35 uA over 10 samples, against -1.79 uA to +1.90 uA
+   with the 1:1 replicas before the merge (``signoff sim signoff/video.toml dc --corner ss_cold
+   --samples 10``, extracted amplifier, commit 9d35b2e, and a scratch copy of 6e1f612). Sample 4
+   is over the 4.5 uA budget, and its dc error is 1.24 mV, within the row.
+
+   ``make refresh-mc`` at commit d315869, before the merge with the servo, reads 3 sigma of
+   5.24 uA (tt), 5.88 uA (ss_cold) and 4.52 uA (ff_hot) split (lumped 7.02 uA at ss_cold), over the
+   4.5 uA budget at every corner. Through S1 and VCOM's 50 ohm that is 0.53 mV at ss_cold, against
+   the 0.45 mV line of the DC budget. The dc bench over 10 samples read at most 4.13 uA through S1
+   at ss_cold, 4.53 uA at ff_hot and 4.08 uA at tt at that commit, with a worst error of 1.61 mV,
+   1.82 mV and 1.66 mV against the 5 mV limit (``signoff sim signoff/video.toml dc --corner CORNER
+   --samples 10``, extracted amplifier).
+
+   After the merge with the servo, whose source resistors now sit on the refresh path too,
+   ``make refresh-mc`` at commit 982fa0a reads 3 sigma of 5.14 uA (tt), 5.81 uA (ss_cold) and
+   4.41 uA (ff_hot) split (lumped 6.87 uA at ss_cold). The dc bench at tt reads at most 5.72 uA
+   through S1 over 10 samples and a worst error of 1.45 mV (``signoff sim signoff/video.toml dc
+   --corner tt --samples 10``, extracted amplifier, commit 89d1ba7). The S1 current stays in
+   ``signoff/pending`` as over its budget: the 1:1 replicas that met it cost the peak ratio.
 
 Replica servo oscillating between resets
    A transient of A2's replica servo on the extracted amplifier, with the refresh switches open
@@ -186,6 +209,14 @@ Servo zero with smaller replicas
    76.6 deg at 1:1 (``servo_loop`` on the edited schematic netlists, commit 8f37ef8). Leaving
    xnref at its size gives 66.9 deg at 1:10.
 
+   The peak-ratio redesign then put the replicas at 1:5 with xpref at a quarter of its size and
+   xnref as before, and the merged A2 keeps them with the 78 kohm zero. On the extracted amplifier
+   the row reads 78.4 deg at 11.9 MHz (tt), 79.4 deg at 11.5 MHz (ss_cold) and 77.5 deg at
+   12.4 MHz (ff_hot) with the refresh open, and 86.2, 93.7 and 79.5 deg at 3.6 to 3.8 MHz with it
+   closed (``signoff run signoff/amplifier.toml``, commit 4f0dd70, and ``signoff sim
+   signoff/amplifier.toml servo_loop`` at each corner, commit b1b8984). The open crossover rose
+   from about 7 MHz at 1:1 by the 1.7 times that the trials predicted.
+
 Servo start-up with a slower loop
    The crossover and the zero fix the ratio of the servo's tail current to its capacitor, so the
    servo slews its capacitor at about 0.4 V/us, and after a 1 us supply ramp at ss_cold the bias
@@ -204,6 +235,46 @@ Servo start-up with a slower loop
    A start-up PMOS twice as wide, or a tail of 1.35 uA, left it at 0.33 mV and 0.32 mV (scratch
    edits of the extracted netlist), because the last part is the zero's own slow settling rather
    than the slew.
+
+Start-up bench stopped in the ramp
+   With the merged A2 the start-up bench at ss_cold stopped at 0.797 us, inside the 1 us supply
+   ramp, with a timestep too small on VDD, on the extracted amplifier and on the schematic alike
+   (``signoff sim signoff/video.toml startup --corner ss_cold``, with and without
+   ``--schematic``, commit 4f0dd70). At that moment VDD is at 2.4 V and draws a burst of 1 mA to
+   3 mA for a few nanoseconds as the circuit comes alive. A copy of the deck with A2 as it was
+   before the merge shows the same burst and runs through it, and the bench at commit 6e1f612 reads
+   0.319 mV at ss_cold (extracted amplifier, a scratch copy of that commit). The merged A2 differs
+   there mostly in its output PMOS: the refresh switch charges a larger gate node, so the gate lags
+   VBP by 0.34 V instead of 0.22 V and xpout drives 3.8 mA into S1 during the ramp instead of 1.2
+   mA to 1.6 mA, until the switch catches up. The same deck with ngspice's default truncation
+   tolerance (without ``xtrtol=7``) also runs through, so the stop is the integrator's and not a
+   fault of the circuit (scratch runs of the schematic deck, saving A2's nodes). The start-up deck
+   now takes 1 ns steps at most, as the dc deck does. The row reads 0.165 mV after the fast ramp and
+   0.020 mV after the slow one at ss_cold, and 0.235 mV and 0.013 mV at tt (``signoff sim
+   signoff/video.toml startup`` at each corner, extracted amplifier, commit 48cb7d3). Each corner
+   took about 8 minutes, against about 4.5 minutes for the bench of 6e1f612 with 2 ns steps, with
+   other runs on the machine in both cases.
+
+Operating point of the dc samples
+   The dc bench at ss_cold lost three of its ten samples at the operating point. Gmin and source
+   stepping failed and ngspice fell back on a transient start: samples 1 and 7 stopped there, and
+   sample 4 ran on from a railed loop and read 1082.6 mV at codes 64 and 960 (``signoff sim
+   signoff/video.toml dc --corner ss_cold --samples 10``, extracted amplifier, commit 48cb7d3).
+   The bench at commit 6e1f612, before the merge, loses its sample 7 the same way (1082.45 mV, a
+   scratch copy of that commit), so the hazard is older than the merge. ngspice's singular-matrix
+   warnings named internal nodes of rppd resistors, one of them in the servo's chains, and a
+   device of A1. A nodeset of the servo midpoint at VCOM, in the fixture that every channel deck
+   includes, mended samples 1 and 4 (0.567 mV and 1.239 mV), but sample 7 still failed (the same
+   command on 48cb7d3 with the nodeset added).
+   Nodesets of further A2 nodes made it converge or fail by turns, so they were not kept. Its
+   operating point converged with the sparse solver in place of KLU, at 7.8 minutes for the
+   sample against about 2 minutes, and with a shunt of 1 Tohm to 100 Tohm on every node
+   (ngspice's ``rshunt``). The fixture now sets 10 Tohm, which takes at most 0.4 pA from a node and
+   moves R by about 8 uV over a 52 us line, and the leakage deck, which sets the droop, has no
+   shunt. All ten samples then converge directly and read 1.53 mV at worst (sample 7), within
+   the 5 mV row and the 2 mV stretch row (the same command, commit 9d35b2e). The dc bench also
+   counts a transient start of the operating point as a failure, so a railed loop can no longer
+   print a figure.
 
 Servo offset with source resistors
    The source resistors refer the mirror's mismatch to the input about three times over, the
@@ -225,6 +296,192 @@ Servo loop bench and the gate's load
    -8 dB up to 1 GHz, the ratio of the two capacitances, so the gain seemed to cross one a second
    time. The bench now also injects a current and combines the two runs (Middlebrook's method),
    which takes the gate's loading out. At 1:1 the two agree within 0.3 deg.
+
+Peak ratio against all of A2's standing current
+   The slew bench divided the peak by the VDDO current at code 512, 51.4 uA at tt, for a ratio of
+   43.0 (CI run of b2ab37a, extracted amplifier). That is the output branch alone at one code. A2
+   also runs its replica stack, its servo and its clamp and bias branches from VDD, and its
+   output branch stands higher at code 100. The bench is now a command bench,
+   ``benches/slew.py``, which writes its own deck with the drain current of every finger of the
+   devices it counts saved. It divides by the sum of A2's branches at rest in the column where that sum is largest
+   (the last 20 ns of each column of the codes 512, 100, 920, 100 and 512), and it takes each
+   peak above the standing current of its own supply at the end of the column before the step.
+   On the design of 446a5c2 it read 135.5 uA at code 100 and a ratio of 16.0
+   (``signoff sim signoff/video.toml slew --corner tt`` at commit 4fdb96a, extracted amplifier).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - devices counted
+        - 446a5c2
+        - d315869
+      * - output
+        - xpout, xrn
+        - 65.1 uA
+        - 51.0 uA
+      * - replica
+        - xprep, xnref, xpref
+        - 60.6 uA
+        - 15.7 uA
+      * - servo
+        - xtail
+        - 1.8 uA
+        - 1.7 uA
+      * - clamp
+        - xch, xcl, xga, xgs, xfs
+        - 6.1 uA
+        - 5.8 uA
+      * - bias
+        - xpb
+        - 1.8 uA
+        - 1.7 uA
+      * - all of A2, at code 100
+        -
+        - 135.5 uA
+        - 76.0 uA
+      * - peak, the smaller of sourced and sunk
+        -
+        - 2.17 mA
+        - 2.33 mA
+      * - ratio
+        -
+        - 16.0
+        - 30.7
+
+   A device is counted when its drain or source sits on VDD, VDDO, VBN (where the bias block
+   feeds A2's reference current) or Y (where the clamps take A1's current). The devices that
+   return those currents, such as xnout, xnrep, xsink and xgk, are left out, so that no current
+   is counted twice. The bench stops when a device of ``circuits/a2.sp`` takes current from one
+   of those nets without a part in its table or is not a MOS, when an extracted MOS on a net that
+   only A2 uses matches no device of A2 by model, length, gate, bulk and channel nets, and when
+   the fingers found for a device differ from its schematic width by more than 1 %. At every
+   column the output part must also agree with the VDDO pin within 1 % and 0.1 uA, since VDDO
+   feeds xpout alone. A new device of A2 on one of those nets therefore needs its part in the
+   bench before the bench runs again.
+
+Standing current rising with the output
+   On the extracted amplifier of 446a5c2 the output branch stood at 65.1 uA at code 100 (OUT at
+   2.5 V), 51.4 uA at code 512 and 38.8 uA at code 920, against 59.0 uA, 51.1 uA and 42.4 uA on
+   the schematic (slew bench at tt). Both gate nodes are held, so each moves with OUT through its
+   own device's gate-drain capacitance, and the stage settles where the two currents are equal.
+   The extracted NMOS, one instance a finger, reads 71 fF from drain to gate at 50 uA against
+   48 fF for the schematic's one instance of 20 fingers, while the PMOS reads 93 fF in both (an
+   AC run of the two forms at tt, not kept). On a 1.6 pF node the NMOS gate moved with OUT about
+   2.5 times as much as the PMOS gate on its 4 pF node, on top of the NMOS's larger drain-induced
+   barrier lowering. The NMOS capacitor is now 5.3 pF, and the output branch stands at
+   48.7 uA, 51.0 uA and 45.8 uA at codes 512, 100 and 920 (slew at tt, commit d315869, extracted
+   amplifier).
+
+   A capacitor of about 130 fF from OUT to the PMOS gate evens the two nodes as well, at a
+   thirtieth of the area, but it adds Miller capacitance at Y: on an edited copy of the extracted
+   netlist the crossover at code 960 at ss_cold fell from 18.99 MHz to 16.15 MHz, so it was not
+   used.
+
+Peak ratio of 30
+   With the new denominator the ratio was 16.0. The replicas went from 1:1 to 1:5, which takes the
+   replica stack from 51.0 uA to 9.7 uA and the VBP diode from 4.6 uA to 1.0 uA. A2's
+   standing current went from 51 uA to 48 uA at code 512 (xnref 27.5 um instead of 26 um). The
+   output PMOS went from 560 um to 600 um with its capacitor from 4 pF to 4.2 pF, and the low
+   clamp from two fingers to one, so that Y clamps about 10 mV lower; both give more sourced
+   current within the clamped swing. The attempts on the way were run by the slew bench at tt on
+   edited copies of the extracted netlist of 446a5c2 (not kept), and the last on the first drawn
+   version:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - A2 at rest
+        - peak
+        - ratio
+      * - 1:4 replicas, NMOS capacitor 3.2 pF
+        - 85.6 uA
+        - 2.17 mA
+        - 25.4
+      * - the same with a 720 um output PMOS on 5.2 pF
+        - 86.3 uA
+        - 2.34 mA
+        - 27.2
+      * - 1:10 replicas, NMOS capacitor 3.2 pF
+        - 75.8 uA
+        - 2.16 mA
+        - 28.5
+      * - 1:4 replicas, 5.4 pF, 720 um PMOS, one-finger clamp, 45 uA at rest
+        - 75.7 uA
+        - 2.43 mA
+        - 32.2
+      * - 1:5 replicas, 5.3 pF, 600 um PMOS, one-finger clamp, 45 uA at rest (drawn, a4855dd)
+        - 72.7 uA
+        - 2.33 mA
+        - 32.1
+
+   The sourced peak is the smaller one, and it grows less than the PMOS's width, because Y stops
+   at the low clamp and the PMOS gate follows Y through its capacitor divider. The 720 um PMOS
+   gave 8 % more peak for 29 % more width. The first drawn version (commit a4855dd) ran A2 at
+   45 uA and read 32.1, but its crossover at code 960 in the crossing of ff MOS with wcs
+   passives was 15.54 MHz against the 16 MHz floor (``signoff sim crossings/crossings.toml loop
+   --corner fast_mos_slow_passives``, extracted amplifier), in part because OUT's metal4 link
+   added 14 fF onto Y under the capacitor plates (see "Replica halves at the ends of the output
+   rows"). At 48 uA,
+   with the link moved, the crossing reads 16.23 MHz there and 16.73 MHz slow and hot, the
+   ratio 30.7 and the crossover at ss_cold 19.49 MHz (loop bench, commit d315869, extracted
+   amplifier). Halving the PMOS bias diode's current by its width or its length was tried too:
+   the narrower or longer diode needs more gate drive for its current, so its mirrors rose from
+   1.74 uA to 2.1 uA and 2.3 uA and A2's total went up, and it was dropped.
+
+   The NMOS gate node's lowest point at ff_hot fell from 0.13 V to 0.045 V above VSS, because it
+   follows Y more closely on 5.3 pF (settle bench at ff_hot, saved nodes, commits 446a5c2 and
+   d315869, extracted amplifier). It stays inside the rails, so the refresh switch's junction stays
+   reverse-biased, but the 0.15 V margin of the plan is gone there. The PMOS gate node peaks at
+   3.52 V at ff_hot, 3.55 V before.
+
+Replica servo with the 1:5 replicas
+   The smaller replicas take capacitance off the servo's nodes and current out of its output.
+   With the servo loop broken at its midpoint input by an L-C tee, in the loop bench's sample
+   phase at code 512 with the refresh switches open (an AC run on the extracted amplifier, not
+   kept), the nodes and the loop read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - 446a5c2
+        - d315869
+      * - capacitance of mid at 100 MHz, tt
+        - 377 fF
+        - 104 fF
+      * - capacitance of vbp at 100 MHz, tt
+        - 759 fF
+        - 172 fF
+      * - replica stack current, tt
+        - 51.0 uA
+        - 9.7 uA
+      * - VBP diode and sink current, tt
+        - 4.6 uA
+        - 1.0 uA
+      * - loop gain at 1 kHz, tt
+        - 4116
+        - 6409
+      * - crossover and margin, tt
+        - 16.4 MHz, 37.5 deg
+        - 24.3 MHz, 20.9 deg
+      * - crossover and margin, ss_cold
+        - 13.8 MHz, 41.1 deg
+        - 20.7 MHz, 26.7 deg
+      * - crossover and margin, ff_hot
+        - 19.6 MHz, 32.8 deg
+        - 28.6 MHz, 13.8 deg
+      * - margin with the refresh switches closed, tt
+        - 54.0 deg
+        - 52.8 deg
+
+   The sink now carries about 1 uA, deep in weak inversion, so its transconductance over that of
+   the VBP diode is about 1.6 times what it was, and the whole loop gain rises by that much. The
+   lead zero must be tuned again for these figures. Restoring the diode's 56 um gave back the DC
+   gain but not the margin (21 deg at ff_hot), because the smaller nodes now put the crossover
+   higher. No bench of the channel saw a change: VBP reaches the output gates only through the
+   closed refresh switch, where the loop keeps its margin.
 
 MIM units above the generator's limit
    The kit's cap_cmim generator draws at most 30 um a side, and A2's level-shift capacitors were
@@ -402,6 +659,21 @@ Crossover with fast MOS and slow passives
    row of ``signoff/video.toml`` cannot choose the passives apart from its corners, and a fourth
    corner would run every row there, so this case is kept by ``make crossings`` alone, outside CI.
 
+Replica halves at the ends of the output rows
+   Each 1:5 replica is drawn as two halves, one at either end of its output device's row, so the
+   two halves' centroid is the output device's and a linear gradient in any direction shifts
+   both alike. The PMOS row holds 6, 60 and 6 fingers on three wells (vdd, vddo, vdd, 1.9 um
+   apart), and the NMOS row 2, 20 and 2 fingers. Each half takes its drains down to a mid track
+   under the row and its gates to a vbp or vbn track. The VBP diode sits over xprep_b and the VBN
+   diode over xnrep_a. The NMOS capacitor has six units in three columns, the two left
+   columns short below the band to clear the servo capacitor, and A2 is now 140.8 um wide
+   (103.96 um before). The amplifier covers 41471 um2 (``signoff run signoff/amplifier.toml``).
+
+   The replica halves sit between xpout and xnout, so OUT crosses them on metal4. The first run
+   of that link lay under the upper row of Y's bottom plates and put 20.4 fF from OUT onto Y
+   (6.6 fF before), which the loop sees as Miller capacitance. In the band between the capacitor
+   rows it is 12.2 fF (extracted netlist at d315869).
+
 Offset of the drawn amplifier
    With the amplifier as first drawn (A1 at 7 uA), the function bench at tt read +0.45 mV at
    code 512 and 1.56 mV at its worst column on the extracted amplifier, against -0.16 mV and
@@ -443,6 +715,21 @@ Servo tail off the bias line
    The 0.9 uA tail was first drawn 1 um wide where the 2 um one had been, which put its lower gate
    contact 0.5 um above the Metal2 line that joins the gates of the PMOS bias mirror, and LVS
    found pbias in two pieces. The tail now sits 0.5 um lower, so its gate meets the line.
+
+Servo column beside the split replicas
+   The servo's rppd column and the peak-ratio redesign of A2 (replica halves at both ends of each
+   output row, a third column of NMOS level-shift capacitors) were drawn apart from the same A2.
+   Merged line by line, the scripts placed the servo's upper resistor row across the output row,
+   its second loop capacitor over the NMOS capacitor array, and the start-up PMOS's gate riser
+   across the vbn line under the output row. LVS found the ib4 port shorted to the substrate and
+   DRC reported 16 rules (``signoff run signoff/amplifier.toml --only drc,lvs`` on the plain
+   merge). The servo column now starts 0.6 um right of the NMOS array, with the same resistor and
+   capacitor geometry as before. The metal6 line from the zero resistor to both loop capacitors
+   runs at y = 13.5 um, below the array's lower right unit, and the start-up PMOS reaches the
+   midpoint track on metal3. A2 is 167.6 um by 75 um (140.8 um wide without the servo column), and
+   the amplifier covers 44928 um2. DRC, LVS and both loop rows pass (``signoff run
+   signoff/amplifier.toml``, commit 4f0dd70). The script now draws with the shared helpers of
+   layout/common.tcl, and the GDS of A2 and of the amplifier is unchanged on every layer.
 
 Faults of the reset order
    The planned slip, S_X freed together with S1, is not caught by the function bench. The worst
@@ -618,6 +905,16 @@ Y at a column end in the leakage deck
    The first-column run now saves Y and R, and each code's leakage is solved with Y held where
    that run leaves it. R's leakage moved by less than 0.1 %, so the droop (0.06 mV at 85 C) is
    unchanged.
+
+Model bench without the settle deck's saves
+   Once the settle deck included the generated list of every MOS terminal to save
+   (benches/codes/settle_saves.sp, for the device voltages), the model bench's copy of that deck
+   stopped at once in its run folder, which holds no codes/ directory, and the model_settling row
+   gave no value at any corner (the fresh-clone CI run of main after the level shifter's merge).
+   The model needs the output and the supply currents only, so its copy drops that include, and a
+   test builds the model bench's decks from the present benches and checks that each include names
+   a file that exists. The row then read 1.38 % at tt (``signoff sim signoff/video.toml model
+   --corner tt``, schematic of the string, MDAC, shifters and bias, commit 89d1ba7 with the fix).
 
 Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build

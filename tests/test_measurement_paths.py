@@ -155,6 +155,15 @@ def test_no_errors_fail():
         dc.line_error([1e-3, 2e-3], [1e-3])
 
 
+def test_transient_start_of_the_operating_point_fails():
+    fallback = ("Warning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+    assert dc.log_fault(fallback) == "the operating point fell back on a transient start"
+    assert dc.log_fault("Error: Transient op failed, timestep too small\n") == "ngspice failed"
+    assert dc.log_fault("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n") == "ngspice failed"
+    assert dc.log_fault("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") is None
+
+
 def test_y_offset_is_read_at_the_end_of_the_first_column():
     lines = bench.SCHEDULES["dc"]()
     times = np.linspace(0, bench.stop_time(lines), 100001)
@@ -217,3 +226,34 @@ def test_quiescent_pairs_need_a_recurring_code():
     line = bench.Line(1, [100, 920])
     with pytest.raises(SystemExit):
         post.quiescent_pairs(step_table(line, 10e-9, 10e-9), line)
+
+
+# decks that the model bench builds from the channel's benches
+
+class _Captured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("build", ["transistor_settling", "front_end"])
+def test_model_bench_decks_include_only_files_that_exist(build, tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(model_bench, "corner", model_bench.Corner({
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27"}))
+    decks = {}
+
+    def capture(name, deck):
+        decks[name] = deck
+        raise _Captured
+
+    monkeypatch.setattr(model_bench, "run", capture)
+    with pytest.raises(_Captured):
+        getattr(model_bench, build)()
+    (deck,) = decks.values()
+    includes = re.findall(r"(?im)^\.include\s+(\S+)", deck)
+    assert includes
+    for name in includes:
+        path = Path(name) if Path(name).is_absolute() else tmp_path / name
+        assert path.is_file(), f"{build} includes {name}, which the run folder does not hold"
