@@ -217,9 +217,10 @@ The kit rates sg13_hv MOS at 3.3 V. Every device whose gate swings over the whol
 lengths of that rating (0.6 um NMOS, 0.5 um PMOS), and the supply range goes to 3.6 V, so above
 3.3 V these devices exceed the rating by up to 0.3 V. No MOS in the channel sees more than
 VDD + 0.1 V between any two of its terminals at any corner (row ``device_overvoltage``). The
-largest such voltage is 55.1 mV above VDD at ff_hot, 50.2 mV at tt and 40.7 mV at ss_cold, on a
-level shifter's cascode as its node dips below VSS (settle bench at commit 4ae25a2, extracted
-amplifier), and 57.6 mV fast and hot at 3.0 V in the crossings of the ranges. At ff_hot these
+largest such voltage is 55.2 mV above VDD at ff_hot, 50.2 mV at tt and 41.3 mV at ss_cold, on a
+level shifter's cascode as its node dips below VSS (settle bench in the sign-off run of 883e2f9,
+extracted amplifier), and 57.6 mV fast and hot at 3.0 V in the crossings of the ranges (commit
+4ae25a2, the same shifter with the A2 of that commit). At ff_hot these
 devices hold more than 3.3 V:
 
 .. list-table::
@@ -238,7 +239,7 @@ devices hold more than 3.3 V:
      - 3.62 V
      - 48 ns of a 2.3 us run
    * - A2, PMOS refresh dummy, gate to source and drain
-     - 3.56 V
+     - 3.55 V
      - during falling steps
 
 A local rail held at 3.3 V for the switch drivers is the remedy if a product needs the rating
