@@ -823,6 +823,26 @@ CI wall time of the signed-off channel
    slower than another of the same benches, so the machine's speed moves by that much between
    runs.
 
+CI wall time of the repaired channel
+   The fresh-clone CI run of commit 883e2f9 took 1939 s on 8 cores, over the 30-minute aim. The
+   video run's rows took 1613 s and its faults 287 s. The line bench started 9.8 minutes into the
+   video run, after the 30 dc samples (about 140 s each: 115 s of transient at 1 ns steps and three
+   leakage operating points) and the three range sweeps, and took 17.1 minutes. The faults of the
+   reset order ran the function bench at 80 s to 200 s a corner, two corners at a time. Run alone
+   with one other line beside it, the line bench took 1150 s, against 896 s for the design of
+   b2ab37a in the same conditions (``signoff sim signoff/video.toml line --corner tt`` on both
+   trees, at the same time): it takes 11 % more time points, from the level shifter's edges, and
+   each point costs about 15 % more, from the shifter's cascodes and keepers and A2's servo
+   resistors. The b2ab37a tree took 648 s for its line bench in its own CI run, so the machine ran
+   about 1.4 times slower on this day. The function bench at tt read 81.5 s with the earlier level
+   shifter against 90.6 s with the present one (scratch copies of 883e2f9, three runs at once).
+
+   KLU in place of the sparse solver for the dc bench's leakage operating points cut them from
+   48 s to 17 s a sample, but moved the leakage into X from 0.76 pA to 1.64 pA at ff_hot sample 1,
+   the same at every code. Those currents sit at ngspice's absolute current tolerance of 1 pA, so
+   the droop (0.105 mV and 0.086 mV) is resolved only to that tolerance; the sparse solver was
+   kept, and the droop stays small beside the 5 mV row either way.
+
 Line drift and simulator tolerances
    Over the 170 columns of the line bench at tt the column-end error moved from -0.37 mV to
    +1.87 mV, with X and R creeping up together. A 30-column copy of the bench at tt traced it to

@@ -21,9 +21,21 @@ The output is inverting about code 512: VOUT - VCOM = (512 - code) (VRT - VRB) /
 the string ends at 0.25 V and 2.75 V the LSB is 2.44 mV and the output spans VCOM + 1.25 V to
 VCOM - 1.25 V.
 
+## Design
+
+| block | file | what it does |
+|---|---|---|
+| resistor string | `circuits/resistor_string.sp` | 64 rppd units of 136 ohm from VRB to VRT with two 8 x 8 tap matrices that put adjacent taps on VL and VH |
+| MDAC | `circuits/mdac.sp` | 16 unit capacitors of 140 fF (8, 4, 2, 1 and a terminating 1) on X, switched between VL and VH by the 4 fine bits, Cfb of 16 units from X to OUT, and the reset switches S_X and S1 to VCOM |
+| amplifier | `circuits/amplifier.sp`, `a1.sp`, `boost.sp`, `a2.sp`, `offset_store.sp` | A1, a folded cascode with NMOS inputs; As1, which boosts A1's tail and folding sources on a large step; A2, a push-pull output whose gates sit on level-shift capacitors refreshed from a replica stack servoed to VCOM; the offset store, 1 pF on R with the unity-gain switch S_Y |
+| bias | `circuits/bias.sp` | constant-gm reference with one output for each of A1, As1 and A2 |
+| level shifter | `circuits/level_shifter.sp` | 1.2 V to VDD, a cross-coupled PMOS latch on cascoded NMOS pull-downs with keepers, one for each of the sequencer's 24 outputs |
+| sequencer | `rtl/sequencer.sv` | 1.2 V logic at 20 MHz: the 1 us reset after LINE (S_X, S_Y, S1, A2's refresh), then a new code every 300 ns |
+| channel | `circuits/channel.sp` | the blocks wired together with estimated wire loads |
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit b2ab37a
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 883e2f9
 (`signoff run` on `signoff/video.toml` and `signoff/amplifier.toml`). The amplifier runs as its
 extracted layout (capacitance only) in every transistor bench, and the other blocks run as
 schematics with estimated wire loads. INL, DNL and the model's settling come from the Python
@@ -35,99 +47,85 @@ ss_cold (ss MOS, high passives, 3.0 V, -20 C) and ff_hot (ff MOS, low passives, 
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of each
 row from the same run.
 
-| row | limit | worst | corner | view | bench | status |
+| row | limit | worst | corner | view | bench | run |
 |---|---|---|---|---|---|---|
-| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 134.1 ns | ff_hot | extracted amplifier | settle | met |
-| the same step over 5 mismatch samples (own row) | 250 ns | 141.2 ns | ff_hot, sample 4 | extracted amplifier | settle | met |
-| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.79 mV | ff_hot, sample 6 | extracted amplifier | dc | met |
-| lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.116 V | ff_hot | extracted amplifier | range | met |
-| highest output within the error limit, VDD 3.0 V | 2.8 V | 2.884 V | ff_hot | extracted amplifier | range | met |
-| phase margin, sample phase, codes 64, 512, 960 | 55 deg | 71.1 deg | ff_hot | extracted amplifier | loop | met |
-| sample-phase crossover, lowest of the three codes (own row) | 16 MHz | 20.6 MHz | ss_cold | extracted amplifier | loop | met |
-| phase margin, A1 in unity gain during the reset | 55 deg | 86.4 deg | ss_cold | extracted amplifier | loop | met |
-| phase margin of the amplifier alone, panel load, feedback of one half (own row) | 55 deg | 60.8 deg | ss_cold | extracted | amp_loop | met |
-| peak output current, above the standing current | 1.5 mA | 2.33 mA | tt | extracted amplifier | slew at d315869 | met |
-| peak current over all of A2's quiescent current | 30 | 30.7 | tt | extracted amplifier | slew at d315869 | met |
-| supply current over a 52 us line | 1.7 mA | 0.703 mA | tt | extracted amplifier | line | met |
-| worst column-end error over a 52 us line | 5 mV | 0.374 mV | tt | extracted amplifier | line | met |
-| worst column-end error, 12 columns across segment edges | 5 mV | 0.57 mV | ff_hot | extracted amplifier | function | met |
-| first column after supply ramps of 1 us and 20 us | 5 mV | 0.49 mV | ff_hot | extracted amplifier | startup | met |
-| INL over all 1024 codes, endpoint line | 1 LSB | 0.326 LSB | ff_hot, sample 17 | model, schematic string and MDAC | linearity | met |
-| DNL over all 1024 codes | 0.5 LSB | 0.0157 LSB | ss_cold, sample 15 | model, schematic string and MDAC | linearity | met |
-| model settling time against the transistors | 15 % | 2.76 % | ff_hot | model and extracted amplifier | model | met |
-| sequencer bench against its reference model | 0 failures | 0 | | RTL, Icarus | logic | met |
-| outputs unknown after the release of RST_N | 0 | 0 | | RTL, Icarus | logic | met |
-| routing violations after the stock OpenROAD flow | 0 | 0 | | routed sequencer | flow | met |
-| setup slack at 20 MHz, slow and fast corners, 5 % derate | 0 ns | 14.07 ns | worse of the two | routed sequencer | flow | met |
-| hold slack, the same corners | 0 ns | 0.198 ns | worse of the two | routed sequencer | flow | met |
-| level shifter delay into 3 pF (own row) | 10 ns | 3.92 ns | ss_cold | schematic | shifter | met |
-| the same at VDD 3.6 V, VDDC 1.08 V, ss_cold (own row) | 10 ns | 3.75 ns | ss_cold | schematic | shifter | met |
-| the amplifier's DRC and LVS | 0 errors, match | 0 errors, match |  | drawn | signoff/amplifier.toml | met |
+| settling of the 2 V step, codes 100 and 920, to 20 mV | 250 ns | 127.4 ns | ss_cold | extracted amplifier | settle | CI of 883e2f9 |
+| the same step over 5 mismatch samples (own row) | 250 ns | 128.2 ns | ss_cold, sample 3 | extracted amplifier | settle | CI of 883e2f9 |
+| video-to-COM error at codes 64, 512, 960 with hold droop | 5 mV | 1.32 mV | ff_hot, sample 1 | extracted amplifier | dc | CI of 883e2f9 |
+| lowest output within the error limit, VDD 3.0 V | 0.2 V | 0.038 V | ss_cold | extracted amplifier | range | CI of 883e2f9 |
+| highest output within the error limit, VDD 3.0 V | 2.8 V | 2.961 V | tt | extracted amplifier | range | CI of 883e2f9 |
+| phase margin, sample phase, codes 64, 512, 960 | 55 deg | 71.5 deg | ff_hot | extracted amplifier | loop | CI of 883e2f9 |
+| sample-phase crossover, lowest of the three codes (own row) | 16 MHz | 19.4 MHz | ss_cold | extracted amplifier | loop | CI of 883e2f9 |
+| phase margin, A1 in unity gain during the reset | 55 deg | 85.5 deg | ff_hot | extracted amplifier | loop | CI of 883e2f9 |
+| phase margin of the amplifier alone, panel load, feedback of one half (own row) | 55 deg | 60.6 deg | ss_cold | extracted amplifier | amp_loop | CI of 883e2f9 |
+| phase margin of A2's replica servo, refresh open and closed (own row) | 55 deg | 77.5 deg | ff_hot, refresh open | extracted amplifier | servo_loop | CI of 883e2f9 |
+| smaller of the sourced and sunk peaks, above the standing current | 1.5 mA | 2.31 mA | tt | extracted amplifier | slew | CI of 883e2f9 |
+| peak current over all of A2's quiescent current | 30 | 30.8 | tt | extracted amplifier | slew | CI of 883e2f9 |
+| supply current over a 52 us line | 1.7 mA | 0.665 mA | tt | extracted amplifier | line | CI of 883e2f9 |
+| worst column-end error over a 52 us line | 5 mV | 0.509 mV | tt | extracted amplifier | line | CI of 883e2f9 |
+| worst column-end error, 12 columns across segment edges | 5 mV | 0.270 mV | ff_hot | extracted amplifier | function | CI of 883e2f9 |
+| first column after supply ramps of 1 us and 20 us | 5 mV | 0.207 mV | ff_hot | extracted amplifier | startup | CI of 883e2f9 |
+| INL over all 1024 codes, endpoint line | 1 LSB | 0.326 LSB | ff_hot, sample 17 | model, schematic string and MDAC | linearity | CI of 883e2f9 |
+| DNL over all 1024 codes | 0.5 LSB | 0.0157 LSB | ss_cold, sample 15 | model, schematic string and MDAC | linearity | CI of 883e2f9 |
+| model settling time against the transistors | 15 % | 3.04 % | ff_hot | model and extracted amplifier | model | CI of 883e2f9 |
+| largest terminal-pair voltage of any MOS less VDD (own row) | 0.1 V | 0.055 V | ff_hot | extracted amplifier, schematic shifters | settle | CI of 883e2f9 |
+| level shifter delay into 3 pF (own row) | 10 ns | 7.21 ns | ss_cold | schematic | shifter | CI of 883e2f9 |
+| the same at VDD 3.6 V, VDDC 1.08 V, ss_cold (own row) | 10 ns | 7.03 ns | ss_cold | schematic | shifter | CI of 883e2f9 |
+| sequencer bench against its reference model | 0 failures | 0 | | RTL, Icarus | logic | CI of 883e2f9 |
+| outputs unknown after the release of RST_N | 0 | 0 | | RTL, Icarus | logic | CI of 883e2f9 |
+| routing violations after the stock OpenROAD flow | 0 | 0 | | routed sequencer | flow | CI of 883e2f9 |
+| setup slack at 20 MHz, slow and fast corners, 5 % derate | 0 ns | 13.21 ns | worse of the two | routed sequencer | flow | CI of 883e2f9 |
+| hold slack, the same corners | 0 ns | 0.208 ns | worse of the two | routed sequencer | flow | CI of 883e2f9 |
+| the amplifier's DRC and LVS | 0 errors, match | 0 errors, match |  | drawn | signoff/amplifier.toml | CI of 883e2f9 |
 
 `signoff` writes "met on the schematic" for the rows of a configuration of kind models whatever
 netlist the cells come from; the view column above says which netlist each bench simulated.
+`signoff/amplifier.toml` ended SIGNOFF PASS. `signoff/video.toml` ended SIGNOFF OPEN: every row
+is met, and of the five planted faults four are caught (the sequencer that skips the wait after a
+mid-line RST_N fails the logic bench 367 times) while the planned slip of S_X freed together with
+S1 reads 0.44 mV at worst on the function bench, inside its 5 mV limit. That miss is listed in
+`signoff/pending` with its reason.
 
-The two slew rows are not from that run. The bench now divides the peak by every current that A2
-draws at rest, taken at the code where it is largest, and it takes each peak above the standing
-current of its supply; on the design of b2ab37a that reads 16.0. A2 was changed for it, and
-`signoff sim signoff/video.toml slew --corner tt` at commit d315869 reads 76.0 uA at code 100
-(output branch 51.0 uA, replica stack and reference diodes 15.7 uA, clamps 5.8 uA, servo and bias
-1.7 uA each) and a ratio of 30.7 on the extracted amplifier. doc/design_notes.rst ("Peak ratio
-against all of A2's standing current") gives the other rows at that commit.
-
-The stretch rows read 134.1 ns against 180 ns and 1.79 mV against 2 mV, both met. The supply
+The stretch rows read 127.4 ns against 180 ns and 1.32 mV against 2 mV, both met. The supply
 current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL, which
 draws no current, so only the level shifters' share of the logic supply is in that figure; the
-flow's power report gives the sequencer 68.3 uW at 20 MHz (default activity), and the datasheet
-puts the two side by side. The model bench estimates the output noise at 142 uV to 182 uV rms over
-the corners, from .noise and kT/C.
+flow's power report gives the sequencer 47.2 uW at its slow corner (1.08 V, 125 C) and 71.9 uW at
+its fast corner (1.32 V, -40 C) at 20 MHz with default activity, and the datasheet puts them side
+by side. The model bench estimates the output noise at 142 uV to 182 uV rms over the corners,
+from .noise and kT/C; kT/C alone is an offset fixed for each line of 0.38 mV to 0.49 mV at
+3 sigma.
 
-The line's column-end error reads 0.31 mV at the first column and 0.17 mV at the last, so the
-line holds its level. Earlier runs read a rise to 1.9 mV over the line, which was the simulator's,
-not the circuit's: every bench now runs with SPICE's truncation tolerance and the transient decks
-with a voltage tolerance of 10 nV, as doc/design_notes.rst explains ("Line drift and simulator
-tolerances").
+The slew bench reads A2's standing current at each of its codes and divides the peak by the
+largest: 75.1 uA at code 100 at tt (output branch 50.9 uA, replica stack and reference diodes
+15.7 uA, clamps 5.8 uA, bias 1.7 uA, servo 0.9 uA). The settle bench compares A2's quiescent
+current at the first and last column of each recurring code; it moves by 15 nA at most. The line's
+column-end error reads 0.124 mV at the first column and 0.509 mV at the last. The range sweeps
+go on to the rails: the low end met the error limit at every point down to 0.014 V to 0.038 V,
+the sweep's last point, and the high end first missed at 2.986 V (tt), so its reach is 2.961 V.
 
-At 3.6 V the settle bench of this run printed the largest voltage across each block's devices.
-At ff_hot (extracted amplifier) the level shifter read 4.01 V gate to drain in a kick of under
-0.5 ns per edge, As1 3.62 V drain to source, and A2 3.60 V gate to source on the servo's zero
-resistor, whose gate sits on VDD. Every other block stayed below 3.4 V. Since then the bench keeps
-every MOS terminal at every corner, and row `device_overvoltage`, which this run did not have,
-holds the largest voltage between any two terminals of any MOS to VDD + 0.1 V. The level shifter
-now has cascodes, keepers and an input capacitor, and the row reads 55.1 mV at worst over tt,
-ss_cold and ff_hot (settle bench at commit 4ae25a2, extracted amplifier). doc/design_notes.rst
-gives the reason for each figure above the rating, and the datasheet states them.
+No MOS of the channel sees more than VDD + 0.1 V between any two of its terminals: 55.2 mV at
+worst, on a level shifter's cascode at ff_hot. Devices that hold the whole supply at 3.6 V are
+beyond the kit's 3.3 V rating, and the datasheet lists them.
 
-The S1 current at the end of the reset read at most 1.56 uA over the 30 dc samples of this run
-(extracted amplifier), within the 4.5 uA budget, with A2's replicas then 1:1 copies of its output
-devices. They are now 1:5 copies, each drawn as two halves at the ends of its output device's
-row (commit d315869). `make refresh-mc` simulates A2's refresh path alone over 300 fixed-seed
-samples a corner: with the fingers split as the layout draws them, 3 sigma is 5.88 uA at
-ss_cold, 5.24 uA at tt and 4.52 uA at ff_hot at that commit (3.64 uA, 3.28 uA and 2.88 uA with
-the 1:1 replicas at 6f7a80c), over the 4.5 uA budget at every corner and 0.53 mV at the output at
-ss_cold. The dc bench reads at most 1.82 mV over 10 samples at each corner, against 5 mV
-(`signoff sim signoff/video.toml dc --corner CORNER --samples 10` at d315869, extracted
-amplifier). The schematic spreads wider than the layout (7.02 uA at ss_cold) because the kit
-draws its 3 nm length offset once for each instance, and the schematic writes each device as one
-instance of many fingers.
+A2's replicas are 1:5 copies of its output devices, each drawn as two halves at the ends of its
+output device's row. Over the 30 dc samples of this run the current through S1 at the end of the
+reset reaches 5.05 uA (ff_hot). `make refresh-mc`, which simulates A2's refresh path alone over
+300 fixed-seed samples a corner with the fingers split as drawn, reads 3 sigma of 5.81 uA at
+ss_cold, 5.14 uA at tt and 4.41 uA at ff_hot (commit 982fa0a), over the plan's 4.5 uA budget at
+two corners; the dc row, which that current feeds, is met. The S1 current stands in
+`signoff/pending` with the replica ratios tried.
 
-A2's replica servo oscillated while the refresh switches were open, and its first lead zero, a
-triode NMOS, left it 33 deg of phase margin on the extracted amplifier. The zero is now 78 kohm of
-rppd in series with 1.9 pF, the servo's inputs have source resistors that bring its crossover down
-to about 12 MHz with the 1:5 replicas, and a PMOS from VCOM charges the servo node after power-up.
-The servo has its own row in `signoff/amplifier.toml`, broken at its midpoint input with the
-refresh open and closed: 77.5 deg at worst (ff_hot, refresh open) on the extracted amplifier
-(`signoff run signoff/amplifier.toml`, commit 4f0dd70), and the startup row reads 0.165 mV at
-ss_cold (`signoff sim signoff/video.toml startup --corner ss_cold`, extracted amplifier, commit
-48cb7d3). The design notes give the figures under "Servo margin on the extracted amplifier" and
-the entries after it.
+A2's replica servo gets its lead zero from 78 kohm of rppd in series with 1.9 pF, its inputs have
+208 kohm source resistors that bring the crossover down to about 12 MHz, and a PMOS from VCOM
+charges the servo node after power-up. doc/design_notes.rst tells the servo's story, the
+peak-ratio redesign and the level shifter's overvoltage, and doc/design_review.rst lists every
+finding of the reviews with the run that covers it.
 
 `make crossings` ran the settle, loop, function, startup, shifter and dc benches at the six
 crossings of the ranges on the extracted amplifier, on the nominal devices and two mismatch samples
-each, at commit bb662be (the design of b2ab37a). Every row held there: settling 140.9 ns at worst
-(fast and hot at 3.0 V), the crossover 17.19 MHz at its lowest (fast MOS with slow passives), the
-dc error 1.09 mV, the function error 0.52 mV and the start-up error 0.42 mV at worst;
-`doc/crossings.rst` holds every figure. CI does not repeat that run.
+each, at commit bb662be (an earlier design, with 1:1 replicas, the triode-NMOS zero and the first
+level shifter). Every row held there; `doc/crossings.rst` holds every figure. CI does not repeat
+that run, and it has not been repeated on the present design.
 
 ## Using it
 
@@ -166,9 +164,8 @@ offset store (Caz with S_Y, flipped) and A2 (the output devices on VDDO and VSSO
 each replica at either end, the level-shift capacitors next to their gate nodes, and the servo's
 loop capacitors and rppd chains in a column at its right edge).
 The blocks are wired in one channel below the row and one above it, and the ports are labelled
-on metal in the schematic's order. It covers 44928 um2 (`signoff run signoff/amplifier.toml`,
-commit 4f0dd70). `signoff run signoff/amplifier.toml`
-checks DRC and LVS, extracts its capacitance and runs the loop benches of the amplifier alone and
+on metal in the schematic's order. It covers 44928 um2 (CI run of 883e2f9).
+`signoff run signoff/amplifier.toml` checks DRC and LVS, extracts its capacitance and runs the loop benches of the amplifier alone and
 of A2's replica servo.
 `make plots` draws the picture from the built GDS with `doc/plot_layout.py`.
 
@@ -200,17 +197,9 @@ amplifier's extraction does not cover, so all of them stay in `circuits/channel.
 
 ## CI
 
-`.ci/run` installs the Python packages, checks that the tools are present and runs `make check`.
-It prints its wall time and the core count at the end.
-
-The fresh-clone run of commit b2ab37a took 1190 s on 8 cores, with nothing else running, and ended
-SIGNOFF PASS on `signoff/amplifier.toml` and SIGNOFF OPEN on `signoff/video.toml` (the one listed
-miss of the faults, below `signoff/pending`). The line bench is the longest single run: it started
-6.3 minutes into the video run, once the 30 dc samples had gone through (signoff starts the benches
-in the order of the rows), and took 10.8 minutes; the faults took 2.4 minutes after it. A fresh-
-clone run of 2ee9579, whose changes from b2ab37a are in the documents only, gave the same values.csv
-in 1151 s. The run of be02dc4 before them took 1370 s. Runs before the simulator tolerances changed
-took 1751 s to 2582 s, with the line bench at 18 to 28 minutes, and one of them (2359 s) ran every
-bench about 30 % slower than another of the same benches, so the machine's speed moves by that much
-between runs. The line bench's time-out is 45 minutes. On two cores the whole run should take over
-an hour; that was not measured.
+`.ci/run` installs the Python packages, checks that the tools are present and runs `make check`,
+the README's test command. It prints its wall time and the core count at the end. The fresh-clone
+run of commit 883e2f9 took 1939 s on 8 cores, over the 30-minute aim: the line bench (17 minutes
+in that run) starts only once the 30 dc samples and the range sweeps ahead of it in the rows have
+been started, about 10 minutes into the video run. doc/design_notes.rst ("CI wall time") keeps
+the times of earlier runs.
