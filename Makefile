@@ -12,7 +12,7 @@ CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_mos_fast_passives,fast_mos_slo
 
 # the line bench runs the drawn amplifier, so the layout comes first
 all: rtl codes layout
-	@echo "make: one 52 us line at tt on the extracted amplifier, about 11 minutes on a free core"
+	@echo "make: one 52 us line at tt on the extracted amplifier, about 15 to 20 minutes on a free core"
 	signoff sim signoff/video.toml line --corner tt
 
 rtl: build/rtl/sequencer_cosim.vvp
@@ -64,7 +64,7 @@ datasheet: layout build/signoff/video/report.json
 
 # a whole sign-off run of the channel, only when none is there yet
 build/signoff/video/report.json: | rtl codes layout
-	@echo "make: no sign-off run of signoff/video.toml yet, running it whole (about 20 minutes on 8 cores)"
+	@echo "make: no sign-off run of signoff/video.toml yet, running it whole (about 30 minutes on 8 cores)"
 	signoff run signoff/video.toml
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the report keeps failures

@@ -133,7 +133,7 @@ Two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer for co-simulation and runs the channel over one 52 us line at typical, printing its figures |
+| `make` | builds the sequencer for co-simulation, the code vectors and the amplifier's layout, then runs the channel over one 52 us line at typical on the extracted amplifier (15 to 20 minutes on a free core) and prints its figures |
 | `make check` | runs the tests of the measurement code and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets:
