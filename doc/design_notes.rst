@@ -839,9 +839,11 @@ CI wall time of the repaired channel
 
    KLU in place of the sparse solver for the dc bench's leakage operating points cut them from
    48 s to 17 s a sample, but moved the leakage into X from 0.76 pA to 1.64 pA at ff_hot sample 1,
-   the same at every code. Those currents sit at ngspice's absolute current tolerance of 1 pA, so
-   the droop (0.105 mV and 0.086 mV) is resolved only to that tolerance; the sparse solver was
-   kept, and the droop stays small beside the 5 mV row either way.
+   the same at every code. With the absolute current tolerance at 1 fA instead of 1 pA each
+   solver kept its own figure to five digits (the code-64 deck of that sample run by hand), so the
+   two reach different operating points of the held channel rather than differing in tolerance.
+   The sparse solver was kept, and the droop (0.105 mV against 0.086 mV with KLU) stays small beside
+   the 5 mV row either way; which operating point is the physical one was not settled.
 
 Line drift and simulator tolerances
    Over the 170 columns of the line bench at tt the column-end error moved from -0.37 mV to
