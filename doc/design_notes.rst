@@ -836,6 +836,12 @@ CI wall time of the repaired channel
    resistors. The b2ab37a tree took 648 s for its line bench in its own CI run, so the machine ran
    about 1.4 times slower on this day. The function bench at tt read 81.5 s with the earlier level
    shifter against 90.6 s with the present one (scratch copies of 883e2f9, three runs at once).
+   The fresh-clone run of dbd098b, whose changes from 883e2f9 were in the documents only, gave the
+   same table in 2649 s: each dc sample took about 170 s and the line bench 25 minutes, so the
+   whole run was about 1.4 times slower again. No change that shortens the line or the dc samples
+   without touching their figures was found in this work: the dc deck's 1 ns step keeps a sample
+   from stopping at the step into code 960, and the line's 2 ns step keeps its integration error
+   down (the entries above).
 
    KLU in place of the sparse solver for the dc bench's leakage operating points cut them from
    48 s to 17 s a sample, but moved the leakage into X from 0.76 pA to 1.64 pA at ff_hot sample 1,

@@ -201,5 +201,7 @@ amplifier's extraction does not cover, so all of them stay in `circuits/channel.
 the README's test command. It prints its wall time and the core count at the end. The fresh-clone
 run of commit 883e2f9 took 1939 s on 8 cores, over the 30-minute aim: the line bench (17 minutes
 in that run) starts only once the 30 dc samples and the range sweeps ahead of it in the rows have
-been started, about 10 minutes into the video run. doc/design_notes.rst ("CI wall time") keeps
-the times of earlier runs.
+been started, about 10 minutes into the video run. A second fresh-clone run, of
+dbd098b (documents changed only), gave the same table in 2649 s, with every bench slower by about
+the same factor (the line bench 25 minutes). The CI time is over its aim in both runs, and it is
+open. doc/design_notes.rst ("CI wall time") keeps the times of earlier runs.
