@@ -831,9 +831,8 @@ CI wall time of the repaired channel
    reset order ran the function bench at 80 s to 200 s a corner, two corners at a time. Run alone
    with one other line beside it, the line bench took 1150 s, against 896 s for the design of
    b2ab37a in the same conditions (``signoff sim signoff/video.toml line --corner tt`` on both
-   trees, at the same time): it takes 11 % more time points, from the level shifter's edges, and
-   each point costs about 15 % more, from the shifter's cascodes and keepers and A2's servo
-   resistors. The b2ab37a tree took 648 s for its line bench in its own CI run, so the machine ran
+   trees, at the same time): it takes 11 % more time points and each point costs about 15 % more.
+   Which devices add the points and the cost was not traced beyond the level shifter (below). The b2ab37a tree took 648 s for its line bench in its own CI run, so the machine ran
    about 1.4 times slower on this day. The function bench at tt read 81.5 s with the earlier level
    shifter against 90.6 s with the present one (scratch copies of 883e2f9, three runs at once).
    The fresh-clone run of dbd098b, whose changes from 883e2f9 were in the documents only, gave the
@@ -942,7 +941,8 @@ Model bench without the settle deck's saves
    The model needs the output and the supply currents only, so its copy drops that include, and a
    test builds the model bench's decks from the present benches and checks that each include names
    a file that exists. The row then read 1.38 % at tt (``signoff sim signoff/video.toml model
-   --corner tt``, schematic of the string, MDAC, shifters and bias, commit 89d1ba7 with the fix).
+   --corner tt``, extracted amplifier with the other blocks as schematics, the tree of commit
+   982fa0a).
 
 Layout build order
    The make rule of the amplifier's GDS did not list the offset store's GDS, so a clean build

@@ -100,8 +100,10 @@ largest: 75.1 uA at code 100 at tt (output branch 50.9 uA, replica stack and ref
 15.7 uA, clamps 5.8 uA, bias 1.7 uA, servo 0.9 uA). The settle bench compares A2's quiescent
 current at the first and last column of each recurring code; it moves by 15 nA at most. The line's
 column-end error reads 0.124 mV at the first column and 0.509 mV at the last. The range sweeps
-go on to the rails: the low end met the error limit at every point down to 0.014 V to 0.038 V,
-the sweep's last point, and the high end first missed at 2.986 V (tt), so its reach is 2.961 V.
+go on toward the rails. At tt and ff_hot the low sweep met the error limit down to its last point
+(0.014 V and 0.016 V), and at ss_cold it first missed at 0.013 V, so its reach is 0.038 V. The
+high sweep first missed at 2.986 V at tt and 2.987 V at ss_cold (reach 2.961 V and 2.962 V), and
+at ff_hot it met the limit up to its last point, 2.984 V.
 
 No MOS of the channel sees more than VDD + 0.1 V between any two of its terminals: 55.2 mV at
 worst, on a level shifter's cascode at ff_hot. Devices that hold the whole supply at 3.6 V are
