@@ -116,14 +116,16 @@ Operating conditions
      - -20 C
      - 27 C
      - 85 C
-   * - column load
-     -
+   * - column load, required
+     - 500 ohm in series with 50 pF
      - 500 ohm in series with 50 pF
      -
    * - line period, reset, column period
      -
      - 52 us, 1 us, 300 ns
      -
+
+The amplifier is stable with the column load connected and oscillates with OUT left open.
 
 Electrical characteristics
 --------------------------
@@ -133,8 +135,9 @@ The table gives each figure of the sign-off run at the three corners of the spec
 85 C). Minimum and maximum are taken over every corner and mismatch sample that the row runs, with the
 corner in brackets; typical is the figure at tt, the median of its samples where the row runs
 samples, and a row that the specification states at tt alone has no minimum or maximum. The table
-names the run that made it. The amplifier runs as its extracted layout (capacitance only) in every
-transistor bench, the other blocks as schematics with estimated wire loads. INL and DNL come from
+names the run that made it. The transistor benches hold VCOM at 1.5 V, except the range bench,
+which moves it over the span of the pin table. The amplifier runs as its extracted layout
+(capacitance only) in every transistor bench, the other blocks as schematics with estimated wire loads. INL and DNL come from
 the model with each sample's simulated taps and capacitors. ``signoff`` labels its kind-models rows
 "on the schematic" whatever the cells, so the view column here says which netlist the bench really
 simulated.

@@ -228,3 +228,9 @@ code on scratch copies.
      - minor
      - Every figure of the README is taken from the report of the run it names.
      - Reading the README against that run's report.
+   * - 27
+     - README and datasheet omitted the results' VCOM of 1.5 V, called both stretch rows met,
+       and gave the column load as typical though the output oscillates open.
+     - minor
+     - VCOM named, stretch sentence narrowed, load required.
+     - Reading both documents.

@@ -3,7 +3,8 @@
 A 10-bit scanning video channel for the column driver of a QVGA LTPS LCD panel, on IHP SG13G2
 with sg13_hv devices. A 6-bit resistor string and a 4-bit capacitor DAC set the pixel voltage,
 and a slew-boosted class-AB amplifier drives it into the column load (500 ohm in series with
-50 pF) within 250 ns, referenced to the panel's COM voltage. A 1 us reset at the start of every
+50 pF, required: the amplifier is stable with it connected and oscillates with OUT left open)
+within 250 ns, referenced to the panel's COM voltage. A 1 us reset at the start of every
 52 us line stores the amplifier's offset and references the feedback capacitor to COM, with no
 switch in the signal path. A 1.2 V sequencer runs the reset and loads a new code every 300 ns.
 
@@ -40,9 +41,10 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 88
 extracted layout (capacitance only) in every transistor bench, and the other blocks run as
 schematics with estimated wire loads. INL, DNL and the model's settling come from the Python
 model in `model/`, fed with the simulated taps and capacitors of each sample and with block runs
-of the extracted amplifier. The worst value over the corners is given, with the corner where it
-occurs. The dc row covers 10 fixed-seed mismatch samples at each corner, the linearity rows 20,
-and the settle-under-mismatch row 5 samples at ss_cold and ff_hot. Corners are tt (3.3 V, 27 C),
+of the extracted amplifier. The transistor benches hold VCOM at 1.5 V, except the range bench,
+which moves it. The worst value over the corners is given, with the corner where it occurs. The
+dc row covers 10 fixed-seed mismatch samples at each corner, the linearity rows 20, and the
+settle-under-mismatch row 5 samples at ss_cold and ff_hot. Corners are tt (3.3 V, 27 C),
 ss_cold (ss MOS, high passives, 3.0 V, -20 C) and ff_hot (ff MOS, low passives, 3.6 V, 85 C). The
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of each
 row from the same run.
@@ -86,13 +88,15 @@ mid-line RST_N fails the logic bench 367 times) while the planned slip of S_X fr
 S1 reads 0.44 mV at worst on the function bench, inside its 5 mV limit. That miss is listed in
 `signoff/pending` with its reason.
 
-The stretch rows read 127.4 ns against 180 ns and 1.32 mV against 2 mV, both met. The supply
-current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as RTL, which
-draws no current, so only the level shifters' share of the logic supply is in that figure; the
-flow's power report gives the sequencer 47.2 uW at its slow corner (1.08 V, 125 C) and 71.9 uW at
-its fast corner (1.32 V, -40 C) at 20 MHz with default activity, and the datasheet puts them side
-by side. The model bench estimates the output noise at 142 uV to 182 uV rms over the corners,
-from .noise and kT/C; kT/C alone is an offset fixed for each line of 0.38 mV to 0.49 mV at
+The stretch rows read 127.4 ns against 180 ns and 1.32 mV against 2 mV, both met with VCOM at
+1.5 V. The DC error's 2 mV stretch is missed at ff_hot with VCOM at the top of its range.
+
+The supply current counts VDD, VDDO, VDDC and the string current from VRT. The sequencer runs as
+RTL, which draws no current, so only the level shifters' share of the logic supply is in that
+figure; the flow's power report gives the sequencer 47.2 uW at its slow corner (1.08 V, 125 C) and
+71.9 uW at its fast corner (1.32 V, -40 C) at 20 MHz with default activity, and the datasheet puts
+them side by side. The model bench estimates the output noise at 142 uV to 182 uV rms over the
+corners, from .noise and kT/C; kT/C alone is an offset fixed for each line of 0.38 mV to 0.49 mV at
 3 sigma.
 
 The slew bench reads A2's standing current at each of its codes and divides the peak by the
