@@ -137,10 +137,10 @@ corner in brackets; typical is the figure at tt, the median of its samples where
 samples, and a row that the specification states at tt alone has no minimum or maximum. The table
 names the run that made it. The transistor benches hold VCOM at 1.5 V, except the range bench,
 which moves it over the span of the pin table. The amplifier runs as its extracted layout
-(capacitance only) in every transistor bench, the other blocks as schematics with estimated wire loads. INL and DNL come from
-the model with each sample's simulated taps and capacitors. ``signoff`` labels its kind-models rows
-"on the schematic" whatever the cells, so the view column here says which netlist the bench really
-simulated.
+(capacitance only) in every transistor bench, the other blocks as schematics with estimated wire
+loads. INL and DNL come from the model with each sample's simulated taps and capacitors.
+``signoff`` labels its kind-models rows "on the schematic" whatever the cells, so the view column
+here says which netlist the bench really simulated.
 
 .. include:: characteristics.rst
 

@@ -3,8 +3,8 @@
 A 10-bit scanning video channel for the column driver of a QVGA LTPS LCD panel, on IHP SG13G2
 with sg13_hv devices. A 6-bit resistor string and a 4-bit capacitor DAC set the pixel voltage,
 and a slew-boosted class-AB amplifier drives it into the column load (500 ohm in series with
-50 pF, required: the amplifier is stable with it connected and oscillates with OUT left open)
-within 250 ns, referenced to the panel's COM voltage. A 1 us reset at the start of every
+50 pF) within 250 ns, referenced to the panel's COM voltage. The load is required: the amplifier
+is stable with it connected and oscillates with OUT left open. A 1 us reset at the start of every
 52 us line stores the amplifier's offset and references the feedback capacitor to COM, with no
 switch in the signal path. A 1.2 V sequencer runs the reset and loads a new code every 300 ns.
 
